@@ -1,0 +1,2 @@
+def resistor_array(*a, **k):
+    raise NotImplementedError
