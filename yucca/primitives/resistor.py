@@ -1,2 +1,279 @@
-def resistor_array(*a, **k):
-    raise NotImplementedError
+# ----------------------------------------------------------------------------
+# resistor.py  Interleaved xhigh_po resistor array in a substrate ring
+# ----------------------------------------------------------------------------
+
+from fractions import Fraction
+
+from .layout import Layout, Cell, PrimitiveError, Rect, subckt, snap
+from .ring import draw_ring
+
+# kit widths of xhigh_po and the generator's drawn extent
+WIDTHS = {1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+LENGTH_RANGE = (2.0, 200.0)
+END_LENGTH = 2160          # xpolycontact at each end
+LENGTH_TRIM = 160          # the generator shortens the body by this
+SPACING = 480              # res_spacing of the generator
+PAD_END = (100, 2000)      # metal1 pad, from each end of the unit
+
+# channel routing
+STUB = 320
+VIA = 260
+TRACK = 320
+TRACK_PITCH = 500
+CHANNEL_MARGIN = 600
+RING_GAP = 1500
+DUMMY_TIE = 600
+PIN = 1200
+
+
+def unit_height(length_nm):
+    return length_nm - LENGTH_TRIM + 2 * END_LENGTH
+
+
+def interleave(counts):
+    """Spread the units of every resistor evenly along one sequence."""
+    total = sum(counts.values())
+    placed = {name: 0 for name in counts}
+    order = []
+    for slot in range(total):
+        # the resistor furthest behind its even share takes the slot
+        name = max(counts, key=lambda key: (Fraction(slot + 1, total) * counts[key] - placed[key],
+                                            counts[key], key))
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def arrangement(counts, rows):
+    """Unit names per row, symmetric about the centre of the array."""
+    if rows == 2:
+        odd = [name for name, count in counts.items() if count % 2]
+        if odd:
+            raise PrimitiveError("resistors", f"two rows need an even unit count, {odd[0]} has {counts[odd[0]]}")
+        row = interleave({name: count // 2 for name, count in counts.items()})
+        return [row, list(reversed(row))]
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise PrimitiveError("resistors", f"one row holds at most one odd unit count, not {', '.join(odd)}")
+    half = interleave({name: count // 2 for name, count in counts.items() if count >= 2})
+    middle = odd[:1]
+    return [half + middle + list(reversed(half))]
+
+
+def check_resistors(resistors):
+    if not resistors:
+        raise PrimitiveError("resistors", "the resistor list is empty")
+    counts = {}
+    for entry in resistors:
+        if len(entry) != 2:
+            raise PrimitiveError("resistors", f"{entry!r} is not a [name, units] pair")
+        name, units = entry
+        if not isinstance(name, str) or not name.isidentifier() or name in ("VSS",):
+            raise PrimitiveError("resistors", f"{name!r} is not a usable resistor name")
+        if name in counts:
+            raise PrimitiveError("resistors", f"{name} is listed twice")
+        if not isinstance(units, int) or isinstance(units, bool) or units < 1:
+            raise PrimitiveError("resistors", f"{name} has {units!r} units, at least 1 is needed")
+        counts[name] = units
+    return counts
+
+
+def chains(rows, counts):
+    """Series order of the units of each resistor, as (row, column, entry side)."""
+    result = {}
+    for name in counts:
+        order = []
+        for row_index, row in enumerate(rows):
+            columns = [column for column, unit in enumerate(row) if unit == name]
+            if row_index == 1 and order and columns:
+                # enter the upper row next to where the lower row left off
+                if abs(columns[-1] - order[-1][1]) < abs(columns[0] - order[-1][1]):
+                    columns.reverse()
+            order.extend((row_index, column) for column in columns)
+        # the lower row's last unit must leave through its top when a second row follows
+        lower = sum(1 for row_index, _ in order if row_index == 0)
+        upper = len(order) - lower
+        if lower and upper:
+            first_side = "bottom" if lower % 2 else "top"
+        else:
+            first_side = "bottom"
+        sides = []
+        side = first_side
+        for index, (row, _) in enumerate(order):
+            if index and row != order[index - 1][0]:
+                # the top of row 0 meets the bottom of row 1, so the side repeats
+                side = "top" if side == "bottom" else "bottom"
+            sides.append(side)
+            side = "top" if side == "bottom" else "bottom"
+        result[name] = [(row, column, entry) for (row, column), entry in zip(order, sides)]
+    return result
+
+
+def resistor_array(name, resistors, width=2.85, length=10.0, rows=2):
+    """Resistors of whole xhigh_po units, interleaved about a common centroid."""
+    counts = check_resistors(resistors)
+    if width not in WIDTHS:
+        raise PrimitiveError("width", f"{width} um is not a kit width of xhigh_po ({sorted(WIDTHS)})")
+    if not isinstance(length, (int, float)) or not LENGTH_RANGE[0] <= length <= LENGTH_RANGE[1]:
+        raise PrimitiveError("length", f"{length} um is outside {LENGTH_RANGE[0]} to {LENGTH_RANGE[1]} um")
+    length_nm = round(length * 1000)
+    if length_nm % 10:
+        raise PrimitiveError("length", f"{length} um is not on the 10 nm grid")
+    if rows not in (1, 2):
+        raise PrimitiveError("rows", f"{rows} rows; the array is drawn in 1 or 2 rows")
+
+    device = f"sky130_fd_pr__res_xhigh_po_{WIDTHS[width]}"
+    width_nm = round(width * 1000)
+    height = unit_height(length_nm)
+    pitch = width_nm + SPACING
+    placement = arrangement(counts, rows)
+    columns = len(placement[0])
+    series = chains(placement, counts)
+
+    # channel contents: (channel, net, x) per terminal; channel 0 is below row 0
+    terminals = {}
+    links = []
+    ports = []
+    stub_offset = snap(min(700, width_nm // 2 - 330))
+
+    def terminal_x(row, column, side):
+        centre = (column + 1) * pitch + width_nm // 2
+        if rows == 2 and ((row == 0 and side == "top") or (row == 1 and side == "bottom")):
+            return centre - stub_offset if row == 0 else centre + stub_offset
+        return centre
+
+    def channel_of(row, side):
+        return row if side == "bottom" else row + 1
+
+    for resistor, units in series.items():
+        ends = []
+        for index, (row, column, entry) in enumerate(units):
+            exit_side = "top" if entry == "bottom" else "bottom"
+            if index == 0:
+                ends.append((row, column, entry))
+            if index + 1 < len(units):
+                next_row, next_column, next_entry = units[index + 1]
+                channel = channel_of(row, exit_side)
+                if channel != channel_of(next_row, next_entry):
+                    raise AssertionError("series link crosses channels")
+                net = f"{resistor}_{index + 1}"
+                links.append((channel, net, terminal_x(row, column, exit_side), terminal_x(next_row, next_column, next_entry)))
+                terminals.setdefault(net, []).extend([(row, column, exit_side), (next_row, next_column, next_entry)])
+            else:
+                ends.append((row, column, exit_side))
+        for suffix, (row, column, side) in zip("AB", ends):
+            net = f"{resistor}{suffix}"
+            ports.append(net)
+            terminals.setdefault(net, []).append((row, column, side))
+            links.append((channel_of(row, side), net, terminal_x(row, column, side), None))
+
+    # tracks by the left-edge rule, ports run to the nearer side
+    span = (columns + 2) * pitch
+    left_edge, right_edge = -RING_GAP - 1000, span + RING_GAP + 1000
+    intervals = {}
+    for channel, net, x0, x1 in links:
+        if x1 is None:
+            x1 = left_edge if x0 < span / 2 else right_edge
+        lo, hi = min(x0, x1) - TRACK, max(x0, x1) + TRACK
+        intervals.setdefault(channel, []).append((lo, hi, net, x0, x1))
+    tracks = {}
+    for channel, items in intervals.items():
+        ends_at = []
+        for lo, hi, net, x0, x1 in sorted(items):
+            for track, end in enumerate(ends_at):
+                if lo >= end + TRACK_PITCH - TRACK:
+                    ends_at[track] = hi
+                    break
+            else:
+                ends_at.append(hi)
+                track = len(ends_at) - 1
+            tracks.setdefault(channel, []).append((track, net, x0, x1))
+    depth = {channel: len({item[0] for item in tracks.get(channel, [])}) for channel in range(rows + 1)}
+    heights = [CHANNEL_MARGIN * 2 + max(1, depth[channel]) * TRACK_PITCH for channel in range(rows + 1)]
+
+    # vertical layout: channel 0, row 0, channel 1, row 1, channel 2
+    row_y = []
+    y = heights[0]
+    for row in range(rows):
+        row_y.append(y)
+        y += height + heights[row + 1]
+    total_height = y
+    layout = Layout(name)
+
+    # units, dummies at both ends of every row
+    for row in range(rows):
+        for column in range(columns + 2):
+            x = column * pitch
+            instance = f"r_{column}_{row}"
+            layout.gencell(device, instance, x, row_y[row], Rect(0, 0, width_nm, height),
+                           w=width, l=f"{length_nm / 1000:.3f}", guard=0, nx=1, m=1)
+
+    def pad(row, column, side):
+        x = column * pitch
+        y0 = row_y[row] + (PAD_END[0] if side == "bottom" else height - PAD_END[1])
+        y1 = row_y[row] + (PAD_END[1] if side == "bottom" else height - PAD_END[0])
+        return Rect(x + 100, y0, x + width_nm - 100, y1)
+
+    def track_y(channel, track):
+        base = 0 if channel == 0 else row_y[channel - 1] + height
+        return base + CHANNEL_MARGIN + track * TRACK_PITCH + TRACK_PITCH // 2
+
+    # stubs, vias and tracks
+    half_stub, half_via, half_track = STUB // 2, VIA // 2, TRACK // 2
+    for channel, items in tracks.items():
+        for track, net, x0, x1 in items:
+            ty = track_y(channel, track)
+            layout.paint("metal2", Rect(min(x0, x1) - half_track, ty - half_track, max(x0, x1) + half_track, ty + half_track))
+            for x in (x0, x1):
+                if x in (left_edge, right_edge):
+                    continue
+                row, column, side = next(t for t in terminals[net] if terminal_x(*t) == x and channel_of(t[0], t[2]) == channel)
+                terminal_pad = pad(row, column + 1, side)
+                if side == "top":
+                    stub = Rect(x - half_stub, terminal_pad.y0 + 200, x + half_stub, ty + half_stub)
+                else:
+                    stub = Rect(x - half_stub, ty - half_stub, x + half_stub, terminal_pad.y1 - 200)
+                layout.paint("metal1", stub)
+                layout.paint("via1", Rect(x - half_via, ty - half_via, x + half_via, ty + half_via))
+
+    # ring, with the dummies tied to it
+    inner = Rect(-RING_GAP, 0, span - SPACING + RING_GAP, total_height)
+    outer = draw_ring(layout, "ptap", inner, port_index=len(ports) + 1)
+    for row in range(rows):
+        for column, edge in ((0, inner.x0), (columns + 1, inner.x1)):
+            for side in ("bottom", "top"):
+                dummy_pad = pad(row, column, side)
+                tie_y = dummy_pad.cy
+                x0 = edge - 300 if column == 0 else dummy_pad.x1 - 200
+                x1 = dummy_pad.x0 + 200 if column == 0 else edge + 300
+                layout.paint("metal1", Rect(x0, tie_y - DUMMY_TIE // 2, x1, tie_y + DUMMY_TIE // 2))
+
+    # port labels outside the ring
+    for index, port in enumerate(ports, start=1):
+        channel, track, x0, x1 = next((channel, track, a, b) for channel, items in tracks.items()
+                                      for track, net, a, b in items if net == port)
+        ty = track_y(channel, track)
+        edge = x1
+        reach = Rect(edge - 10, ty - half_track, edge + 10, ty + half_track)
+        if edge == left_edge:
+            pin = Rect(outer.x0 - PIN, ty - half_track, outer.x0 - 200, ty + half_track)
+            layout.paint("metal2", Rect(pin.x0, pin.y0, reach.x1, pin.y1))
+        else:
+            pin = Rect(outer.x1 + 200, ty - half_track, outer.x1 + PIN, ty + half_track)
+            layout.paint("metal2", Rect(reach.x0, pin.y0, pin.x1, pin.y1))
+        layout.label(port, "metal2", pin, index)
+
+    # netlist in series order
+    body = []
+    for resistor, units in series.items():
+        for index, (row, column, entry) in enumerate(units):
+            a = f"{resistor}A" if index == 0 else f"{resistor}_{index}"
+            b = f"{resistor}B" if index + 1 == len(units) else f"{resistor}_{index + 1}"
+            body.append(f"X{resistor}_{index + 1} {a} {b} VSS {device} l={length_nm / 1000:.3f}")
+    for row in range(rows):
+        for column in (0, columns + 1):
+            body.append(f"XD_{column}_{row} VSS VSS VSS {device} l={length_nm / 1000:.3f}")
+    cell_ports = ports + ["VSS"]
+    cell = Cell(name, layout.tcl(), subckt(name, cell_ports, body), cell_ports, layout.bbox)
+    cell.extra["placement"] = placement
+    return cell
