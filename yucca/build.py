@@ -18,7 +18,7 @@ MAGIC_TIMEOUT = 600
 
 # Magic reports these and carries on, so the build must stop on them
 MAGIC_FAULTS = ("Error", "error:", "Can't place", "Couldn't find", "not found",
-                "Unknown", "isn't a child", "No such")
+                "Unknown", "isn't a child", "No such", "Unrecognized")
 
 
 def load_catalog(path):
@@ -100,6 +100,9 @@ def main(argv=None):
 
     entries = load_catalog(args.catalog)
     if args.cells:
+        unknown = sorted(set(args.cells) - {entry.get("name") for entry in entries})
+        if unknown:
+            sys.exit(f"not in {args.catalog}: {' '.join(unknown)}")
         entries = [entry for entry in entries if entry.get("name") in args.cells]
     cells = [make_cell(entry) for entry in entries]
 

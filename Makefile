@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, test and sign-off of the yucca bandgap
+# ----------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+# The venv is made from Debian's interpreter, because pyenv's shims need HOME.
+BASE_PYTHON ?= /usr/bin/python3
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+STAMP       := $(VENV)/.installed
+
+CONFIGS := signoff/primitives.toml signoff/bandgap.toml
+
+.PHONY: all setup layouts netlists checks pytest signoff test pending clean
+
+all: signoff
+
+# ============================================================================
+# Python environment
+# ============================================================================
+
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --disable-pip-version-check --no-cache-dir -q -e '.[test]'
+	touch $@
+
+# ============================================================================
+# Build
+# ============================================================================
+
+netlists: $(STAMP)
+	$(PYTHON) -m yucca.build netlists
+
+layouts: $(STAMP)
+	$(PYTHON) -m yucca.build layouts
+
+# ============================================================================
+# Checks and tests
+# ============================================================================
+
+checks: layouts
+	$(PYTHON) -m yucca.checks
+
+pytest: $(STAMP)
+	$(PYTHON) -m pytest -q
+
+# ============================================================================
+# Sign-off
+# ============================================================================
+
+# Every configuration runs, and the target fails if any of them fails.
+signoff: layouts netlists
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    start=$$(date +%s); \
+	    signoff run $$config || status=1; \
+	    echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
+
+test: pytest checks signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

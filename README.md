@@ -1,0 +1,79 @@
+<!-- ------------------------------------------------------------------------
+     README.md  yucca bandgap reference for SKY130
+     ------------------------------------------------------------------------ -->
+
+# yucca-bandgap
+
+## 1. Block
+
+yucca_bandgap is a current-mode bandgap reference for SKY130 mixed-signal
+chips, after "A low-voltage, low-power current-mode bandgap reference"
+(Section 3). It runs from a 3.0 to 3.6 V analog rail (VDDA), is enabled from
+the 1.8 V core domain (VCCD) through a level shifter, and delivers VREF near
+0.6 V, decoupled by a MIM capacitor, together with a mirrored bias current
+(IBIAS). Every device is a thick-oxide g5v0d10v5 transistor, a
+pnp_05v5_W3p40L3p40 unit, an xhigh_po resistor or a cap_mim_m3_1 capacitor.
+The layout is drawn by the Python primitives in yucca/primitives, which write
+Magic Tcl, so the next block can be drawn the same way.
+
+So far the primitive library holds the guard rings, the PNP array and the
+resistor array. The block itself has no netlist, bench or layout yet, and
+every part still missing is listed in signoff/pending.
+
+## 2. Tools
+
+The tools below must be on PATH, with the sky130A kit under PDK_ROOT
+(default /opt/pdk).
+
+| Tool      | Used for |
+|-----------|----------|
+| Magic     | runs the generated Tcl, writes .mag and GDS, extracts for LVS |
+| netgen    | LVS |
+| KLayout   | DRC, and the klayout.db layout checks (the Python module is installed into the venv) |
+| ngspice   | the benches |
+| signoff   | the sign-off command |
+| Python 3.11 or later, with venv | the primitives, the build and the tests |
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending, which is not a sign-off.
+
+## 3. Commands
+
+Both commands do all of the set-up on a fresh machine, including the venv in
+.venv with the pinned packages of pyproject.toml.
+
+| Command       | Does |
+|---------------|------|
+| `make signoff` | builds every layout and netlist from source and runs `signoff run` on every configuration in signoff/ |
+| `make test`    | runs pytest, the layout checks of yucca/checks and the same sign-off |
+
+Other targets are `make layouts`, `make netlists`, `make checks` and
+`make pending`. .ci/run installs the system packages it needs, runs
+`make test` and prints signoff/pending.
+
+## 4. Repository
+
+The repository is laid out as follows. Build output goes to build/ and is
+never committed, nor are GDS, waveforms or extraction output.
+
+| Path             | Contents |
+|------------------|----------|
+| yucca/primitives | layout primitives that write Magic Tcl and SPICE |
+| yucca/build.py   | Magic batch build of the cells in design/primitives.toml |
+| yucca/checks     | layout checks on GDS with klayout.db |
+| design           | the catalogue of primitive cells and their sizes |
+| benches          | ngspice decks |
+| signoff          | sign-off configurations, limits copied from the specification, pending list |
+| tests            | pytest, and cases the tests write in tests/cases |
+| doc              | design review |
+
+## 5. Sign-off status
+
+The primitives are judged by `signoff run signoff/primitives.toml` and the
+block by `signoff run signoff/bandgap.toml`. Neither ends at SIGNOFF PASS yet.
+The block has no layout or bench and ends at SIGNOFF OPEN. The primitives pass
+DRC on the kit's KLayout and Magic decks and their spec rows, and the
+resistor and PNP arrays pass LVS. The two lone guard rings hold no device,
+which the sign-off command's LVS refuses, so they stay open under a 'tool:'
+row in signoff/pending and are judged by the ring check of yucca/checks.
