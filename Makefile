@@ -3,9 +3,12 @@
 # ----------------------------------------------------------------------------
 
 SHELL    := /bin/bash
-PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
-export PDK_ROOT PDK
+export PDK
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds $(PDK))
+endif
 
 # The venv is made from Debian's interpreter, because pyenv's shims need HOME.
 BASE_PYTHON ?= /usr/bin/python3

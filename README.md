@@ -22,8 +22,8 @@ every part still missing is listed in signoff/pending.
 
 ## 2. Tools
 
-The tools below must be on PATH, with the sky130A kit under PDK_ROOT
-(default /opt/pdk).
+The tools below must be on PATH, and the environment variable PDK_ROOT must
+name the folder that holds the sky130A kit.
 
 | Tool      | Used for |
 |-----------|----------|
@@ -71,7 +71,8 @@ never committed, nor are GDS, waveforms or extraction output.
 ## 5. Sign-off status
 
 The primitives are judged by `signoff run signoff/primitives.toml` and the
-block by `signoff run signoff/bandgap.toml`. Neither ends at SIGNOFF PASS yet.
+block by `signoff run signoff/bandgap.toml`. In the run of `make test` of
+2026-12-25 by .ci/run on a clean clone, neither ended at SIGNOFF PASS.
 The block has no layout or bench and ends at SIGNOFF OPEN. The primitives pass
 DRC on the kit's KLayout and Magic decks and their spec rows, and the
 resistor and PNP arrays pass LVS. The two lone guard rings hold no device,
