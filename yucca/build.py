@@ -34,6 +34,7 @@ def make_cell(entry):
     entry = dict(entry)
     name = entry.pop("name", None)
     primitive = entry.pop("primitive", None)
+    entry.pop("check", None)
     if not name:
         raise PrimitiveError("name", "a catalogue entry has no name")
     if primitive not in PRIMITIVES:

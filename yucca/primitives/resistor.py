@@ -2,8 +2,7 @@
 # resistor.py  Interleaved xhigh_po resistor array in a substrate ring
 # ----------------------------------------------------------------------------
 
-from fractions import Fraction
-
+from .arrange import arrangement
 from .layout import Layout, Cell, PrimitiveError, Rect, subckt, snap
 from .ring import draw_ring
 
@@ -28,36 +27,6 @@ PIN = 1200
 
 def unit_height(length_nm):
     return length_nm - LENGTH_TRIM + 2 * END_LENGTH
-
-
-def interleave(counts):
-    """Spread the units of every resistor evenly along one sequence."""
-    total = sum(counts.values())
-    placed = {name: 0 for name in counts}
-    order = []
-    for slot in range(total):
-        # the resistor furthest behind its even share takes the slot
-        name = max(counts, key=lambda key: (Fraction(slot + 1, total) * counts[key] - placed[key],
-                                            counts[key], key))
-        placed[name] += 1
-        order.append(name)
-    return order
-
-
-def arrangement(counts, rows):
-    """Unit names per row, symmetric about the centre of the array."""
-    if rows == 2:
-        odd = [name for name, count in counts.items() if count % 2]
-        if odd:
-            raise PrimitiveError("resistors", f"two rows need an even unit count, {odd[0]} has {counts[odd[0]]}")
-        row = interleave({name: count // 2 for name, count in counts.items()})
-        return [row, list(reversed(row))]
-    odd = [name for name, count in counts.items() if count % 2]
-    if len(odd) > 1:
-        raise PrimitiveError("resistors", f"one row holds at most one odd unit count, not {', '.join(odd)}")
-    half = interleave({name: count // 2 for name, count in counts.items() if count >= 2})
-    middle = odd[:1]
-    return [half + middle + list(reversed(half))]
 
 
 def check_resistors(resistors):
