@@ -6,12 +6,17 @@ from .layout import Cell, Layout, PrimitiveError, Rect
 from .ring import guard_ring
 from .pnp import pnp_array
 from .resistor import resistor_array
+from .mos import current_mirror, matched_pair, mos_row
 
 PRIMITIVES = {
     "guard_ring": guard_ring,
     "pnp_array": pnp_array,
     "resistor_array": resistor_array,
+    "mos_row": mos_row,
+    "matched_pair": matched_pair,
+    "current_mirror": current_mirror,
 }
 
 __all__ = ["Cell", "Layout", "PrimitiveError", "Rect", "PRIMITIVES",
-           "guard_ring", "pnp_array", "resistor_array"]
+           "guard_ring", "pnp_array", "resistor_array",
+           "mos_row", "matched_pair", "current_mirror"]

@@ -22,16 +22,29 @@ def interleave(counts):
 
 
 def arrangement(counts, rows, parameter="resistors"):
-    """Unit names per row, symmetric about the centre of the array."""
-    if rows == 2:
-        odd = [name for name, count in counts.items() if count % 2]
-        if odd:
-            raise PrimitiveError(parameter, f"two rows need an even unit count, {odd[0]} has {counts[odd[0]]}")
-        row = interleave({name: count // 2 for name, count in counts.items()})
-        return [row, list(reversed(row))]
+    """Unit names per row, point-symmetric about the centre of the array.
+
+    Every position is paired with its mirror through the centre, so each
+    device's centroid falls on the centre. A device with an odd count takes
+    the centre position, which exists only when the array has an odd size.
+    """
     odd = [name for name, count in counts.items() if count % 2]
     if len(odd) > 1:
-        raise PrimitiveError(parameter, f"one row holds at most one odd unit count, not {', '.join(odd)}")
+        raise PrimitiveError(parameter, f"at most one odd unit count can be centred, not {', '.join(odd)}")
+    total = sum(counts.values())
+    if total % rows:
+        if rows == 2 and odd:
+            raise PrimitiveError(parameter, f"two rows need an even unit count, {odd[0]} has {counts[odd[0]]}")
+        raise PrimitiveError(parameter, f"{total} units do not fill {rows} rows")
+    columns = total // rows
+
+    # first half in row-major order, mirrored into the second
     half = interleave({name: count // 2 for name, count in counts.items() if count >= 2})
-    middle = odd[:1]
-    return [half + middle + list(reversed(half))]
+    grid = [[None] * columns for _ in range(rows)]
+    for index, name in enumerate(half):
+        row, column = divmod(index, columns)
+        grid[row][column] = name
+        grid[rows - 1 - row][columns - 1 - column] = name
+    if odd:
+        grid[rows // 2][columns // 2] = odd[0]
+    return grid

@@ -25,11 +25,12 @@ def _ring(layout, layer, outer, width):
     layout.paint(layer, Rect(outer.x1 - width, outer.y0, outer.x1, outer.y1))
 
 
-def draw_ring(layout, kind, inner, hv=False, port_index=None):
+def draw_ring(layout, kind, inner, hv=False, port_index=None, net=None):
     """Draw a closed tap ring around inner and return its outer rectangle."""
     if kind not in KINDS:
         raise PrimitiveError("kind", f"{kind!r} is not one of {sorted(KINDS)}")
     tap, contact, port = KINDS[kind]
+    port = net or port
     if hv:
         tap, contact = "mv" + tap, "mv" + contact
     outer = inner.grown(TAP_WIDTH)
