@@ -2,17 +2,52 @@
 # ring_cases.py  Writes guard ring GDS cases for the ring check
 # ----------------------------------------------------------------------------
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
-TAP = (65, 44)
-LOCALI = (67, 20)
-METAL1 = (68, 20)
+NWELL        = (64, 20)
+TAP          = (65, 44)
+LOCALI       = (67, 20)
+METAL1       = (68, 20)
+PSDM         = (94, 20)
+NSDM         = (93, 44)
+LOCALI_LABEL = (67, 5)
 METAL1_LABEL = (68, 5)
-NWELL = (64, 20)
+
+RING_LAYERS = (TAP, LOCALI, METAL1)
+IMPLANTS = {"p": PSDM, "n": NSDM}
+KIT_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
 # a 20 x 10 um clear interior and a 600 nm ring, in nm
 INNER = (0, 0, 20000, 10000)
 WIDTH = 600
+
+
+@dataclass
+class RingCase:
+    inner: tuple = INNER
+    width: int = WIDTH
+    gap: int = 0
+    bridge: int = 0
+    implant: str = "p"
+    gap_layers: tuple = RING_LAYERS
+
+    def lower_side(self):
+        """Middle of the ring's lower side, where its label goes by default."""
+        return ((self.inner[0] + self.inner[2]) // 2, self.inner[1] - self.width // 2)
+
+
+def closed(inner=INNER, width=WIDTH, implant="p"):
+    return RingCase(inner, width, implant=implant)
+
+
+def opened(gap, inner=INNER, width=WIDTH, layers=RING_LAYERS):
+    return RingCase(inner, width, gap=gap, gap_layers=layers)
+
+
+def bridged(bar, inner=INNER, width=WIDTH):
+    return RingCase(inner, width, bridge=bar)
 
 
 def ring_boxes(inner, width, gap=0):
@@ -33,46 +68,49 @@ def ring_boxes(inner, width, gap=0):
     return boxes
 
 
-def write_case(path, rings, label="VSS", label_at=None, well=None, cell="ring_case"):
-    """Write a cell with the given rings, each (inner, width, gap, bridge).
+def draw_ring(layout, cell, ring):
+    for layer in RING_LAYERS:
+        shapes = cell.shapes(layout.layer(*layer))
+        for box in ring_boxes(ring.inner, ring.width, ring.gap if layer in ring.gap_layers else 0):
+            shapes.insert(box)
+        if ring.bridge:
+            middle = (ring.inner[0] + ring.inner[2]) // 2
+            shapes.insert(db.Box(middle, ring.inner[1], middle + ring.bridge, ring.inner[3]))
+    if ring.implant:
+        implant = cell.shapes(layout.layer(*IMPLANTS[ring.implant]))
+        for box in ring_boxes(ring.inner, ring.width):
+            implant.insert(box)
 
-    A bridge is a bar across the ring's interior on every ring layer, which
-    splits its hole in two.  label_at defaults to the middle of the first
-    ring's lower side.
+
+def write_case(path, rings, labels="VSS", well=None, cell="ring_case", wires=(), kit_rings=()):
+    """Write a cell holding the given rings.
+
+    labels is a text put on the lower side of every ring, None for no label,
+    or a list of (text, (x, y), layer). wires are (layer, box) shapes drawn
+    besides, and kit_rings are drawn inside a cell named like the kit's PNP.
     """
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
-    layers = {key: layout.layer(*key) for key in (TAP, LOCALI, METAL1, METAL1_LABEL, NWELL)}
 
-    for inner, width, gap, bridge in rings:
-        for layer in (TAP, LOCALI, METAL1):
-            for box in ring_boxes(inner, width, gap):
-                top.shapes(layers[layer]).insert(box)
-            if bridge:
-                middle = (inner[0] + inner[2]) // 2
-                top.shapes(layers[layer]).insert(db.Box(middle, inner[1], middle + bridge, inner[3]))
+    for ring in rings:
+        draw_ring(layout, top, ring)
 
-    if label is not None:
-        if label_at is None:
-            inner, width = rings[0][0], rings[0][1]
-            label_at = ((inner[0] + inner[2]) // 2, inner[1] - width // 2)
-        top.shapes(layers[METAL1_LABEL]).insert(db.Text(label, db.Trans(*label_at)))
+    if kit_rings:
+        kit = layout.create_cell(KIT_CELL)
+        for ring in kit_rings:
+            draw_ring(layout, kit, ring)
+        top.insert(db.CellInstArray(kit.cell_index(), db.Trans()))
+
+    if isinstance(labels, str):
+        labels = [(labels, ring.lower_side(), METAL1_LABEL) for ring in rings]
+    for text, point, layer in labels or ():
+        top.shapes(layout.layer(*layer)).insert(db.Text(text, db.Trans(*point)))
 
     if well is not None:
-        top.shapes(layers[NWELL]).insert(db.Box(*well))
+        top.shapes(layout.layer(*NWELL)).insert(db.Box(*well))
+    for layer, box in wires:
+        top.shapes(layout.layer(*layer)).insert(db.Box(*box))
 
     layout.write(str(path))
     return path
-
-
-def closed(inner=INNER, width=WIDTH):
-    return (inner, width, 0, 0)
-
-
-def opened(gap, inner=INNER, width=WIDTH):
-    return (inner, width, gap, 0)
-
-
-def bridged(bar, inner=INNER, width=WIDTH):
-    return (inner, width, 0, bar)

@@ -2,23 +2,12 @@
 # ring.py  Guard ring closure check on drawn GDS
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
-import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import CheckError
-
-# sky130 GDS layers
-TAP = (65, 44)
-LOCALI = (67, 20)
-METAL1 = (68, 20)
-METAL1_LABEL = (68, 5)
-NWELL = (64, 20)
-
-RING_LAYERS = {"tap": TAP, "li": LOCALI, "met1": METAL1}
+from . import Result
+from .gds import LOCALI, METAL1, NSDM, NWELL, PSDM, TAP
 
 
 @dataclass
@@ -30,131 +19,93 @@ class LayerResult:
 
 
 @dataclass
-class RingResult:
-    cell: str
-    port: str
-    layers: list
-    faults: list
+class Ring:
+    origin: tuple
+    implant: str = ""
+    labels: list = field(default_factory=list)
+    layers: list = field(default_factory=list)
+    faults: list = field(default_factory=list)
 
     @property
-    def passed(self):
-        return not self.faults
+    def name(self):
+        where = f"({self.origin[0]:.3f}, {self.origin[1]:.3f})"
+        return f"{'/'.join(self.labels) or 'unlabelled'} at {where}"
 
 
-def read_top(path, cell):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS ({error})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise CheckError(f"{path}: no cell {cell}")
-    return layout, top
+@dataclass
+class RingResult(Result):
+    rings: list = field(default_factory=list)
 
 
-def region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    shapes = db.Region(top.begin_shapes_rec(index))
-    shapes.merge()
-    return shapes
+def plural(count, word):
+    return f"{count} {word}" + ("" if count == 1 else "s")
 
 
-def outermost(shapes):
-    # the ring is the polygon that reaches the layer's bounding box
-    box = shapes.bbox()
-    around = [polygon for polygon in shapes.each() if polygon.bbox() == box]
-    return around[0] if len(around) == 1 else None
+def judge_layer(drawing, name, shapes):
+    shapes = shapes.merged()
+    polygons = list(shapes.each())
+    holes = sum(polygon.holes() for polygon in polygons)
+    area = drawing.um2(sum(polygon.area() for polygon in polygons))
+    return LayerResult(name, len(polygons), holes, area), polygons
 
 
-def label_points(layout, top, text):
-    index = layout.find_layer(*METAL1_LABEL)
-    points = []
-    if index is None:
-        return points
-    shapes = top.begin_shapes_rec(index)
-    while not shapes.at_end():
-        shape = shapes.shape()
-        if shape.is_text() and shape.text.string == text:
-            points.append(shapes.trans() * shape.text.trans.disp)
-        shapes.next()
-    return points
+def judge_ring(drawing, tap, metals, labels, wells, implants):
+    box = tap.bbox()
+    ring = Ring((float(drawing.nm(box.left)) / 1000, float(drawing.nm(box.bottom)) / 1000))
+    footprint = db.Region(tap)
 
-
-def check_ring(path, cell, port, well=False):
-    """Check that the guard ring of cell is closed and carries its port."""
-    layout, top = read_top(path, cell)
-    results = []
-    faults = []
-    rings = {}
-
-    for name, layer in RING_LAYERS.items():
-        shapes = region(layout, top, layer)
-        if shapes.is_empty():
-            faults.append(f"{name}: layer {layer[0]}/{layer[1]} is empty")
-            continue
-        ring = outermost(shapes)
-        if ring is None:
-            faults.append(f"{name}: no single polygon spans the layer's extent")
-            continue
-        rings[name] = ring
-        area = ring.area() * layout.dbu * layout.dbu
-        results.append(LayerResult(name, shapes.count(), ring.holes(), area))
-        if ring.holes() != 1:
-            faults.append(f"{name}: the ring has {ring.holes()} holes, not 1")
+    # closure on every ring layer
+    result, _ = judge_layer(drawing, "tap", footprint)
+    ring.layers.append(result)
+    if tap.holes() != 1:
+        ring.faults.append(f"tap has {plural(tap.holes(), 'hole')}, not one")
+    on_ring = {}
+    for name, shapes in metals.items():
+        # clipped, so wiring that only touches the ring is left out
+        result, polygons = judge_layer(drawing, name, shapes & footprint)
+        ring.layers.append(result)
+        on_ring[name] = polygons
+        if result.polygons != 1 or result.holes != 1:
+            ring.faults.append(f"{name} over the ring merges into {plural(result.polygons, 'polygon')} "
+                               f"with {plural(result.holes, 'hole')}, not one with one")
 
     # port label on the metal ring
-    points = label_points(layout, top, port)
-    if not points:
-        faults.append(f"met1: no {port} label")
-    elif "met1" in rings:
-        if not any(rings["met1"].inside(point) or _on_edge(rings["met1"], point) for point in points):
-            faults.append(f"met1: no {port} label lies on the ring")
+    ring.labels = sorted({label.text for label in labels if label.layer in on_ring
+                          and any(polygon.inside(label.point) for polygon in on_ring[label.layer])})
+    if not ring.labels:
+        ring.faults.append("no top-cell label lies on the ring's li or met1")
 
-    # well under an n-tap ring
-    if well:
-        wells = region(layout, top, NWELL)
-        if "tap" in rings and not (db.Region(rings["tap"]) - wells).is_empty():
-            faults.append("nwell: the n-tap ring is not wholly inside n-well")
-
-    return RingResult(cell, port, results, faults)
-
-
-def _on_edge(polygon, point):
-    return any(edge.contains(point) for edge in polygon.each_edge())
+    # implant, and the well under an n-tap ring
+    n_type = not (footprint & implants["nsdm"]).is_empty()
+    p_type = not (footprint & implants["psdm"]).is_empty()
+    if n_type == p_type:
+        ring.faults.append(f"the tap lies under {'both' if n_type else 'neither'} nsdm and psdm")
+    ring.implant = "ntap" if n_type and not p_type else "ptap" if p_type and not n_type else "?"
+    if n_type and not (footprint - wells).is_empty():
+        ring.faults.append("the n-tap ring is not wholly inside n-well")
+    return ring
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m yucca.checks.ring")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    parser.add_argument("port")
-    parser.add_argument("--well", action="store_true", help="the ring is an n-tap ring in n-well")
-    options = parser.parse_args(argv)
-    try:
-        result = check_ring(options.gds, options.cell, options.port, options.well)
-    except CheckError as error:
-        print(f"ERROR ring {options.cell}: {error}")
-        return 2
-    print(format_result(result))
-    return 0 if result.passed else 1
+def check_rings(drawing, count):
+    """Judge every tap ring drawn outside the kit's device cells."""
+    result = RingResult("rings", drawing.name)
+    taps = drawing.region(TAP, kit=False).merged()
+    metals = {"li": drawing.region(LOCALI), "met1": drawing.region(METAL1)}
+    implants = {"nsdm": drawing.region(NSDM), "psdm": drawing.region(PSDM)}
+    wells = drawing.region(NWELL)
+    labels = drawing.labels()
 
+    ordered = sorted(taps.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    for tap in ordered:
+        ring = judge_ring(drawing, tap, metals, labels, wells, implants)
+        result.rings.append(ring)
+        result.faults += [f"ring {ring.name}: {fault}" for fault in ring.faults]
+        result.details.append(f"ring {ring.name}, {ring.implant}")
+        result.details += [f"  {layer.layer:5s} polygons {layer.polygons:3d}  holes {layer.holes:3d}"
+                           f"  area {layer.area_um2:10.4f} um2" for layer in ring.layers]
 
-def format_result(result):
-    lines = []
-    verdict = "PASS" if result.passed else "FAIL"
-    lines.append(f"{verdict}  ring {result.cell} ({result.port})")
-    for layer in result.layers:
-        lines.append(f"      {layer.layer:5s} polygons {layer.polygons:4d}  ring holes {layer.holes}"
-                     f"  ring area {layer.area_um2:10.4f} um2")
-    for fault in result.faults:
-        lines.append(f"      fault {fault}")
-    return "\n".join(lines)
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    if len(result.rings) != count:
+        result.faults.insert(0, f"{len(result.rings)} rings drawn, {count} declared")
+    sound = sum(not ring.faults for ring in result.rings)
+    result.summary = f"{plural(len(result.rings), 'ring')} of {count} declared, {sound} without fault"
+    return result
