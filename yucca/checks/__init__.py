@@ -8,6 +8,10 @@ from dataclasses import dataclass, field
 LIMIT_NM = 5
 
 
+def plural(count, word, words=None):
+    return f"{count} {word if count == 1 else words or word + 's'}"
+
+
 class CheckError(Exception):
     """A check that could not reach a verdict."""
 

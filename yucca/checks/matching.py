@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from itertools import combinations
 
-from . import LIMIT_NM, CheckError, Result
+from . import LIMIT_NM, CheckError, Result, plural
 from .connect import PNP, GroupFault, centroid
 
 
@@ -121,7 +121,7 @@ def check_dummies(netlist):
                                      f"{' and '.join(missing)} end")
 
     dummies = sum(device.dummy for device in netlist.devices)
-    result.summary = f"{len(result.rows)} rows, {dummies} dummies"
+    result.summary = f"{plural(len(result.rows), 'row')}, {plural(dummies, 'dummy', 'dummies')}"
     return result
 
 
@@ -148,7 +148,7 @@ def check_centre(netlist, label, limit_nm=LIMIT_NM):
         result.faults.append(str(fault))
         return result
     if len(group) != 1 or group[0].kind != PNP:
-        result.faults.append(f"group {label} holds {len(group)} devices, not one PNP")
+        result.faults.append(f"group {label} holds {plural(len(group), 'device')}, not one PNP")
         return result
 
     squared = apart(in_nm(netlist, group[0].centroid), result.centre)

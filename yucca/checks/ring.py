@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import Result
+from . import Result, plural
 from .gds import LOCALI, METAL1, NSDM, NWELL, PSDM, TAP
 
 
@@ -35,10 +35,6 @@ class Ring:
 @dataclass
 class RingResult(Result):
     rings: list = field(default_factory=list)
-
-
-def plural(count, word):
-    return f"{count} {word}" + ("" if count == 1 else "s")
 
 
 def judge_layer(drawing, name, shapes):
