@@ -224,3 +224,56 @@ def test_wrong_cell_fails(tmp_path):
     path = cases.write_case(tmp_path / "case.gds", [cases.closed()])
     with pytest.raises(CheckError):
         Drawing(path, "other_cell")
+
+
+# straps of tap inside a ring
+
+STRAP = (1000, 4000, 19000, 4340)
+
+
+def test_strap_inside_a_closed_ring_passes(tmp_path):
+    result = run(tmp_path, [cases.closed()], straps=[(STRAP, "p")])
+    assert result.passed, result.faults
+    assert len(result.rings) == 1
+    assert result.summary.endswith("1 strap")
+
+
+def test_strap_outside_every_ring_is_an_open_ring(tmp_path):
+    outside = (1000, 12000, 19000, 12340)
+    result = run(tmp_path, [cases.closed()], count=1, straps=[(outside, "p")])
+    assert faults(result, "2 rings drawn, 1 declared")
+    assert faults(result, "tap has 0 holes")
+
+
+def test_open_ring_around_a_strap_fails(tmp_path):
+    result = run(tmp_path, [cases.opened(5)], straps=[(STRAP, "p")])
+    assert faults(result, "2 rings drawn, 1 declared")
+    assert len(faults(result, "tap has 0 holes")) == 2
+
+
+def test_open_inner_ring_with_a_strap_fails_in_both_orders(tmp_path):
+    inner_strap = (3000, 4000, 17000, 4340)
+    for rings in ([cases.closed(AROUND), cases.opened(5, SMALL)],
+                  [cases.opened(5, SMALL), cases.closed(AROUND)]):
+        result = run(tmp_path, rings, straps=[(inner_strap, "p")])
+        assert faults(result, "tap has 0 holes")
+        assert result.summary.endswith("1 strap")
+
+
+def test_ntap_strap_inside_the_well_passes(tmp_path):
+    well = (-930, -930, 20930, 10930)
+    result = run(tmp_path, [cases.closed(implant="n")], straps=[(STRAP, "n")], well=well)
+    assert result.passed, result.faults
+
+
+def test_ntap_strap_one_grid_step_out_of_the_well_fails(tmp_path):
+    # the well ends 5 nm below the strap's top edge, and covers the ring
+    well = (-930, -930, 20930, 4335)
+    ring_well = [(cases.NWELL, (-930, 4335, 20930, 10930))]
+    ring_well_gap = [(cases.NWELL, (-930, 4340, 20930, 10930)), (cases.NWELL, (-930, 4335, 500, 4340)),
+                     (cases.NWELL, (19500, 4335, 20930, 4340))]
+    result = run(tmp_path, [cases.closed(implant="n")], straps=[(STRAP, "n")], well=well, wires=ring_well)
+    assert result.passed, result.faults
+    result = run(tmp_path, [cases.closed(implant="n")], straps=[(STRAP, "n")], well=well,
+                 wires=ring_well_gap)
+    assert faults(result, "the n-tap is not wholly inside n-well")

@@ -82,12 +82,14 @@ def draw_ring(layout, cell, ring):
             implant.insert(box)
 
 
-def write_case(path, rings, labels="VSS", well=None, cell="ring_case", wires=(), kit_rings=()):
+def write_case(path, rings, labels="VSS", well=None, cell="ring_case", wires=(), kit_rings=(),
+               straps=()):
     """Write a cell holding the given rings.
 
     labels is a text put on the lower side of every ring, None for no label,
     or a list of (text, (x, y), layer). wires are (layer, box) shapes drawn
-    besides, and kit_rings are drawn inside a cell named like the kit's PNP.
+    besides, kit_rings are drawn inside a cell named like the kit's PNP, and
+    straps are (box, implant) bars of tap without a hole.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -111,6 +113,9 @@ def write_case(path, rings, labels="VSS", well=None, cell="ring_case", wires=(),
         top.shapes(layout.layer(*NWELL)).insert(db.Box(*well))
     for layer, box in wires:
         top.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    for box, implant in straps:
+        top.shapes(layout.layer(*TAP)).insert(db.Box(*box))
+        top.shapes(layout.layer(*IMPLANTS[implant])).insert(db.Box(*box))
 
     layout.write(str(path))
     return path

@@ -83,7 +83,7 @@ def judge_ring(drawing, tap, metals, labels, wells, implants):
 
 
 def check_rings(drawing, count):
-    """Judge every tap ring drawn outside the kit's device cells."""
+    """Judge every tap ring drawn outside the kit's device cells, and its straps."""
     result = RingResult("rings", drawing.name)
     taps = drawing.region(TAP, kit=False).merged()
     metals = {"li": drawing.region(LOCALI), "met1": drawing.region(METAL1)}
@@ -91,8 +91,25 @@ def check_rings(drawing, count):
     wells = drawing.region(NWELL)
     labels = drawing.labels()
 
+    # A plain bar of tap that lies inside a closed ring is a well or
+    # substrate strap; any other tap without a hole is a ring left open.
     ordered = sorted(taps.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    interiors = db.Region()
     for tap in ordered:
+        if tap.holes():
+            interiors += db.Region(db.Polygon(list(tap.each_point_hull()))) - db.Region(tap)
+    straps = [index for index, tap in enumerate(ordered)
+              if tap.is_box() and (db.Region(tap) - interiors).is_empty()]
+
+    for index, tap in enumerate(ordered):
+        if index in straps:
+            box = tap.bbox()
+            where = f"strap at ({drawing.nm(box.left) / 1000:.3f}, {drawing.nm(box.bottom) / 1000:.3f})"
+            result.details.append(f"{where} inside a ring")
+            footprint = db.Region(tap)
+            if not (footprint & implants["nsdm"]).is_empty() and not (footprint - wells).is_empty():
+                result.faults.append(f"{where}: the n-tap is not wholly inside n-well")
+            continue
         ring = judge_ring(drawing, tap, metals, labels, wells, implants)
         result.rings.append(ring)
         result.faults += [f"ring {ring.name}: {fault}" for fault in ring.faults]
@@ -104,4 +121,6 @@ def check_rings(drawing, count):
         result.faults.insert(0, f"{len(result.rings)} rings drawn, {count} declared")
     sound = sum(not ring.faults for ring in result.rings)
     result.summary = f"{plural(len(result.rings), 'ring')} of {count} declared, {sound} without fault"
+    if straps:
+        result.summary += f", {plural(len(straps), 'strap')}"
     return result
