@@ -3,12 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import re
+import subprocess
 
 import pytest
 
+from yucca.build import ROOT, main as build
 from yucca.primitives import PrimitiveError, Rect, mim_array
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
+CELLS = ["yucca_mim_vref", "yucca_mim_comp"]
 
 
 def instances(cell):
@@ -71,3 +74,52 @@ def test_ports_lie_on_the_edges(columns, rows):
     assert label_box(cell, "TOP").y1 == cell.bbox.y1
     assert label_box(cell, "BOT").y0 == cell.bbox.y0
 
+
+# capacitance from the bench
+
+def hand_pf(units, width, length):
+    # 2 fF/um2 over the plate and 0.19 fF/um along its edge
+    return units * (width * length * 2.0 + 2 * (width + length) * 0.19) / 1000
+
+
+HAND = {"vref": hand_pf(9, 23.5, 23.5), "comp": hand_pf(4, 15.5, 15.5)}
+
+
+def bench_at_tt(out, *options):
+    result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "mim", "--corner", "tt",
+                             "-j", "1", "--out", str(out), *options],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith("mim tt:"))
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    build(["netlists", *CELLS])
+    return bench_at_tt(tmp_path_factory.mktemp("schematic"), "--schematic")
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    build(["all", *CELLS])
+    return bench_at_tt(tmp_path_factory.mktemp("extracted"))
+
+
+def test_hand_calculation():
+    assert HAND["vref"] == pytest.approx(10.101, abs=0.001)
+    assert HAND["comp"] == pytest.approx(1.969, abs=0.001)
+
+
+@pytest.mark.parametrize("array, units", [("vref", 9), ("comp", 4)])
+def test_schematic_capacitance(schematic, array, units):
+    # the model narrows each plate by 25 nm, about 0.4 % less than the hand figure
+    assert schematic[f"{array}_pf"] == pytest.approx(HAND[array], rel=0.01)
+    assert schematic[f"{array}_units"] == pytest.approx(units, abs=0.001)
+
+
+@pytest.mark.parametrize("array", ["vref", "comp"])
+def test_extracted_capacitance(extracted, array):
+    # Magic counts the met4 plate over the met3 plate again as wiring, about 5 % more
+    ratio = extracted[f"{array}_pf"] / HAND[array]
+    assert 1.0 < ratio < 1.07
