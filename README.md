@@ -16,9 +16,10 @@ pnp_05v5_W3p40L3p40 unit, an xhigh_po resistor or a cap_mim_m3_1 capacitor.
 The layout is drawn by the Python primitives in yucca/primitives, which write
 Magic Tcl, so the next block can be drawn the same way.
 
-So far the primitive library holds the guard rings, the PNP array and the
-resistor array. The block itself has no netlist, bench or layout yet, and
-every part still missing is listed in signoff/pending.
+So far the primitive library holds the guard rings, the PNP array, the
+resistor array, the MIM capacitor array and the route primitives (via stacks
+and wires from li to met4). The block itself has no netlist, bench or layout
+yet, and every part still missing is listed in signoff/pending.
 
 ## 2. Tools
 
@@ -78,3 +79,6 @@ DRC on the kit's KLayout and Magic decks and their spec rows, and the
 resistor and PNP arrays pass LVS. The two lone guard rings hold no device,
 which the sign-off command's LVS refuses, so they stay open under a 'tool:'
 row in signoff/pending and are judged by the ring check of yucca/checks.
+The two MIM arrays pass DRC, LVS and their spec rows. The four lone route
+cells hold no device either, so their LVS stays open under 'tool:' rows and
+their own DRC stands in.
