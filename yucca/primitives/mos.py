@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from .arrange import arrangement, interleave
 from .layout import Cell, Layout, PrimitiveError, Rect, subckt
 from .ring import TAP_WIDTH, draw_ring
+from .route import via_stack
 
 DEVICES = {
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
@@ -50,11 +51,10 @@ TRACK_PITCH = 640
 CHANNEL_MARGIN = 400
 STRIP_OVERLAP = 300
 RING_GAP = 1000
-SPINE = 480
+SPINE = 500
 SPINE_PITCH = 1100
 SPINE_CLEAR = 800
 SPINE_MIN = 1000
-PAD = 480
 DUMMY_TIE = 600
 
 # tap strap under every row, tied to the ring on li
@@ -276,7 +276,7 @@ def mos_row(name, kind, devices, w, l, stack=1, pattern="centroid", rows=1, body
         else:
             high = ty + STUB // 2
         layout.paint("metal1", Rect(x - STUB // 2, low, x + STUB // 2, high))
-        layout.paint("via1", Rect(x - VIA1 // 2, ty - VIA1 // 2, x + VIA1 // 2, ty + VIA1 // 2))
+        via_stack(layout, Rect(x - VIA1 // 2, ty - VIA1 // 2, x + VIA1 // 2, ty + VIA1 // 2), "met1", "met2")
         key = (channel, band, net)
         reach[key] = min(reach.get(key, x), x)
 
@@ -302,22 +302,22 @@ def mos_row(name, kind, devices, w, l, stack=1, pattern="centroid", rows=1, body
     for (channel, band, net), x0 in reach.items():
         ty = track_y(channel, band, net)
         if net == body:
-            layout.paint("metal2", Rect(x0 - STUB // 2, ty - half, ring_middle + VIA1 // 2 + 30, ty + half))
-            layout.paint("via1", Rect(ring_middle - VIA1 // 2, ty - VIA1 // 2,
-                                      ring_middle + VIA1 // 2, ty + VIA1 // 2))
+            layout.paint("metal2", Rect(x0 - STUB // 2, ty - half, ring_middle, ty + half))
+            via_stack(layout, Rect(ring_middle - VIA1 // 2, ty - VIA1 // 2,
+                                   ring_middle + VIA1 // 2, ty + VIA1 // 2), "met1", "met2")
             continue
         x1 = spines[net]
-        layout.paint("metal2", Rect(x0 - STUB // 2, ty - half, x1 + PAD // 2, ty + half))
-        layout.paint("metal2", Rect(x1 - PAD // 2, ty - PAD // 2, x1 + PAD // 2, ty + PAD // 2))
-        layout.paint("via2", Rect(x1 - VIA2 // 2, ty - VIA2 // 2, x1 + VIA2 // 2, ty + VIA2 // 2))
-        low, high = extent.get(net, (ty, ty))
-        extent[net] = (min(low, ty), max(high, ty))
+        layout.paint("metal2", Rect(x0 - STUB // 2, ty - half, x1, ty + half))
+        landing = via_stack(layout, Rect(x1 - VIA2 // 2, ty - VIA2 // 2, x1 + VIA2 // 2, ty + VIA2 // 2),
+                            "met2", "met3")["met3"]
+        low, high = extent.get(net, (landing.y0, landing.y1))
+        extent[net] = (min(low, landing.y0), max(high, landing.y1))
 
     # met3 pins
     for index, net in enumerate(ports[:-1], start=1):
         x = spines[net]
         low, high = extent[net]
-        low, high = low - PAD // 2, max(high + PAD // 2, low - PAD // 2 + SPINE_MIN)
+        high = max(high, low + SPINE_MIN)
         spine = Rect(x - SPINE // 2, low, x + SPINE // 2, high)
         layout.paint("metal3", spine)
         layout.label(net, "metal3", spine, index)
