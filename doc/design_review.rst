@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. design_review.rst  Plan review findings and their planned tests
+.. design_review.rst  Review findings, their fixes and the tests that hold them
 .. ----------------------------------------------------------------------------
 
 ===========================
@@ -15,20 +15,27 @@ VREF near 0.6 V and a mirrored IBIAS. A PMOS mirror driven by a folded-cascode
 error amplifier holds VX equal to VY across a 1:8 PNP array and xhigh_po
 resistors. A start-up and a VCCD-present detector set the enable state.
 
-The architecture of the block was examined once before design work, against
-the requirements and the locked specification, for ordinary operation, for
-limits, errors and mode changes, and for the budgets. The findings are those
-of the "Design Review of the Yucca Bandgap Plan" (Section 2). The architecture
-of the block carries every fix, and no limit was changed.
+The architecture of the block was reviewed before design work against the
+requirements and the locked specification, and again after the study and
+layout plan were added. The findings are those of the "Design Review of the
+Yucca Bandgap Plan" (Sections 2 to 7). The architecture carries every fix,
+and no limit was changed.
 
-Only the primitive library (guard ring, PNP array, resistor array) is being
-built so far. The block has no schematic, bench, layout, study or fault yet,
-so no test named below has been run, and each stands in signoff/pending.
+So far the primitive library is built: guard rings, PNP and resistor arrays,
+MOS rows, matched pairs, current mirrors, MIM arrays, via stacks and wires,
+with the layout checks of yucca/checks. The block has no schematic, bench,
+layout or study yet, so the tests of most findings have not been run, and
+each of them stands in signoff/pending.
+
+The run named "the primitives run" below is ``make test`` by .ci/run on a
+clean clone of main on 2026-12-25 (8 cores), which runs pytest,
+``python -m yucca.checks`` and ``signoff run`` on both configurations.
 
 2 Findings
 ==========
 
-The findings are listed below in order of severity with their planned tests.
+The findings of the first round are listed below in order of severity, with
+the test or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -52,14 +59,15 @@ The findings are listed below in order of severity with their planned tests.
        (must fail spec:startup_settle). Listed in signoff/pending.
    * - R2
      - ngspice drops the temperature coefficient of xhigh_po
-     - A 377k unit reads 377.28k at -40, 27 and 125 C (card 441.8k, 375.1k,
-       294.1k). A core at 20.3 ppm/C reads 60.6 ppm/C with the card restored,
-       and the PNP density at ss, -40 C falls to 0.009 uA/um2 (floor 0.01).
-     - high
-     - A second simulation restores tc1 and tc2. R2/R3 lies between the
-       optima of 10.4 and 10.0, and the PTAT current rises to 2 uA.
-     - Not yet run. Planned: the row tc_ppm_resistor_tc, and a lone resistor
-       at +17 % and -22 % (-40, 125 C). Listed in signoff/pending.
+     - Withdrawn. A lone 2.85 x 18.94 um unit reads 14.888, 13.418 and
+       11.849 kOhm at -40, 27 and 125 C (tt), which is what the body's tc1
+       and tc2 give. The coefficient of the finding is not in the kit.
+     - none
+     - The design is held to TC on the kit's models as they are, and the
+       own row tc_ppm_resistor_tc is dropped.
+     - Not yet run. Planned: a lone unit held to +11.0 % at -40 C and
+       -11.7 % at 125 C against 27 C. Listed in signoff/pending as
+       yucca:test:xhigh_po_tc.
    * - R3
      - The amplifier's self-bias defines no current
      - Self-biased sinks give I_branch = I_sink - I_tail/2, which runs away
@@ -83,7 +91,7 @@ The findings are listed below in order of severity with their planned tests.
      - VDDA 3.3 V, EN high. VCCD and EN fall to 0 V, the loads hold EN_HV
        at VDDA, and the block keeps drawing about 20 uA.
      - medium
-     - A VCCD detector on VDDA resets the latch (see Section 3, case 1).
+     - A VCCD detector on VDDA resets the latch (see case D1).
      - Not yet run. Planned: the row vccd_loss (IDD under 1 uA, VREF under
        50 mV within 20 us). Listed in signoff/pending.
    * - R6
@@ -91,10 +99,15 @@ The findings are listed below in order of severity with their planned tests.
      - Bins end at L = 20.2 um, and ngspice stops at 24 x 32 um. Mirror
        devices of 500 to 1000 um2 at 0.5 V overdrive need L of 25 to 50 um.
      - medium
-     - No device over 20 um. Longer ones are stacks with one gate.
-     - Not yet run, because the MOS primitive is not built yet. Planned: a
-       stacked mirror through DRC, LVS and the centroid check, and a test
-       rejecting L outside 0.5 to 20 um. Listed in signoff/pending.
+     - No segment over 20 um. A longer device is a series stack of segments
+       with one gate, drawn and netlisted alike.
+     - The MOS primitives stop with an error naming l for a segment outside
+       0.5 to 20 um and w for a width below 0.42 um (tests/test_mos.py). The
+       mirror yucca_mirror_core_l40 draws every unit as two 20 um segments
+       on one gate. In the primitives run it passed DRC on both decks, LVS,
+       pex and its four ratio rows at tt, ss and ff, and the layout checks
+       found its five drain groups on one centroid (0.0 nm), a dummy at both
+       ends of each of its three rows, and one closed ring.
    * - R7
      - The mismatch budget used a low offset sensitivity
      - 1 mV of offset moves VREF by 0.96 %, not 0.78 %. The first shares
@@ -102,22 +115,25 @@ The findings are listed below in order of severity with their planned tests.
        is 0.96 %, for fifteen estimates that must all pass.
      - medium
      - Budget redone with the sinks and output mirror, aiming at 0.65 %.
-     - Not yet run. Planned: the 500-sample Monte Carlo at tt and ss against
-       the RSS from a 1 mV forced offset. Listed in signoff/pending.
+     - Not yet run for the block. Planned: the 500-sample Monte Carlo at tt
+       and ss against the RSS from a 1 mV forced offset. Listed in
+       signoff/pending. The drawn input pair alone is held to its share by
+       the row pair_cq_offset (see Section 5).
    * - R8
      - CI time fits 2 cores only narrowly
      - About 500 ngspice runs with the fault re-runs at 4.3 to 4.9 s of model
        loading each take about 18 minutes on 2 cores before any analysis.
      - low
      - One mc run gives all three temperatures. CI time is kept per landing.
-     - Not yet run. Planned: the CI time of every landing, with its
-       machine, in the project's CI table. Listed in signoff/pending.
+     - The CI time of each landing is measured on 8 cores and pinned to 2.
+       The block's benches are not built yet, so the time that this finding
+       is about has not been measured.
 
-3 Cases from the second review
-==============================
+3 Cases from the second reading
+===============================
 
-A second reading of the architecture of the block, with nothing simulated,
-found the two cases below.
+A second reading of the architecture, with nothing simulated, found the two
+cases below.
 
 .. list-table::
    :header-rows: 1
@@ -128,19 +144,18 @@ found the two cases below.
      - Failing case
      - Rule
      - Status
-   * - 1
+   * - D1
      - The VCCD detector's weak pull-up is taken from the core.
      - VDDA 3.3 V, EN low, block disabled, then VCCD removed. Both shifter
        pull-downs are off, EN_HV floats low, and with GATE at VDDA the
        pull-up carries no current. Leakage (most easily at 125 C) can lift
        EN_HV and start the core, which feeds the detector that resets the
        latch, so the block can cycle. VDDA power-up with VCCD at 0 V is
-       undefined too. Row vccd_loss starts enabled and looks only 20 us.
-     - The pull-up is fed from VDDA independently of GATE, so reset holds
-       while VCCD is low. Rows vccd_absent_powerup (VDDA ramped, VCCD at
-       0 V) and vccd_loss_disabled (disabled block losing VCCD).
+       undefined too.
+     - The pull-up is fed from VDDA by its own device, independently of
+       GATE. Rows vccd_absent_powerup and vccd_loss_disabled.
      - Not built yet, listed in signoff/pending.
-   * - 2
+   * - D2
      - settle_us is judged against the enabled operating point.
      - 10 mV of wrong-sign offset and an early release park the transient
        in the diodes-off band with VREF near 0.3 V. The operating point is
@@ -150,3 +165,139 @@ found the two cases below.
        unless its VREF is within 20 % of 0.6 V (startup and
        startup_offset).
      - Not built yet, listed in signoff/pending.
+
+4 Layout checks
+===============
+
+The first review of the layout checks found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 40
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - The ring check judged only the outermost ring of a cell, so a
+       composed cell with rings side by side could not pass, and an opened
+       inner ring inside a closed outer one passed.
+     - The check judges every tap polygon drawn outside the kit's own
+       device cells. Each with a hole is a ring and must have exactly one,
+       with li and met1 over it closed and labelled. A plain bar of tap
+       inside a closed ring is a strap, and any other tap without a hole is
+       an open ring. The count of rings must equal the cell's declared
+       count.
+     - tests/test_ring_check.py: two rings side by side pass, an opened
+       inner ring inside a closed outer one fails in both drawing orders,
+       an opened inner ring of a three-ring cell fails, and a strap outside
+       every ring fails. The fault guard_ring_open opens every ring of the
+       library, and in the primitives run signoff caught it through
+       ``make checks``. No composed cell exists yet, so the fault has not
+       been applied to an inner ring of one.
+
+5 First review by simulation
+============================
+
+An ideal-loop core and a real PMOS mirror were simulated with the kit's
+models at the five corners before design work on the block. Both findings
+changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 28 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - With the kit's resistor coefficient an ideal-loop core at R2 / R3 of
+       10.2 gives 98 to 105 ppm/C over tt, ss and ff, and at 10.0 gives 69
+       to 77 ppm/C. The optimum is 9.5 with 18.2 ppm/C at the worst corner.
+     - R2 / R3 = 9.5 (19 units against 2) as the first cut, refined by the
+       study.
+     - Not yet run. Planned: the tc bench at every corner and the schematic
+       item of tc_ppm. Listed in signoff/pending. The catalogue's core
+       resistor array is drawn at 20:20:2:10 units as a primitive size, not
+       as the block's choice.
+   * - S2
+     - At sf, 3.0 V, -40 C a 10/20 um cascode needs 2.0 V of source-gate
+       voltage, which leaves a 10/20 um mirror device 0.24 V against a
+       saturation voltage of 0.73 V.
+     - Short, wide cascodes (40/4 um) and wide mirror devices (40/20 um),
+       VCASC between 0.4 and 0.8 V.
+     - The primitives are drawn at these sizes: yucca_mos_casc holds four
+       cascodes of 10/4 um units (40/4 um for M5, M6 and M7) and
+       yucca_mirror_core holds M1, M2 and M4 at 40/20 um. The saturation
+       margin at sf is not yet run. Planned: the iq bench. Listed in
+       signoff/pending.
+
+The input pair of the first cut (two 50/20 um devices a side, drawn as
+yucca_pair_cq_50x20 with eight 12.5/20 um units a side in two cross-coupled
+rows) is held by the row pair_cq_offset to an offset sigma of 0.366 mV, the
+plan's 0.30 mV share times the 1.22 by which a 40-sample estimate can read
+high. The kit's mismatch models leave out the threshold of pfet_g5v0d10v5,
+so the figure is optimistic. The primitives run gives the figure in the
+sign-off report of signoff/primitives.toml.
+
+6 Review of the study and layout plan
+=====================================
+
+The study and layout sections were reviewed once more by a reviewer given
+only the requirements, the locked specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the 13.42 kOhm unit R3 can only be 2 units, so R2 / R3 can only
+       be 9.0, 9.5 or 10.0, and a best ratio of 9.75 costs about 25 ppm/C.
+     - high
+     - One common unit short enough for steps of 0.1, or R2 completed by a
+       parallel pair. The study chooses the unit and the counts.
+     - The resistor array draws any unit length from 2 to 200 um and any
+       counts, and the centroid check holds every array it draws. The
+       study's variable is not built yet, listed in signoff/pending.
+   * - L2
+     - With 17.5 and 13 mV um and 2000 um2 of input device, the sinks and
+       loads bring the amplifier to 0.69 mV and the block to 0.82 %.
+     - medium
+     - Budget redone from a kit Monte Carlo (0.41 % for the core, 0.30 mV
+       for the pair), 0.57 % in all. Estimated area is a study constraint.
+     - The drawn pair's row pair_cq_offset (Section 5). make mc500 is not
+       built yet, listed in signoff/pending.
+   * - L3
+     - At 300/20 um the input pair's gate capacitance moves the VY pole
+       from 1.59 to 0.58 MHz and the margin to 52 to 59 degrees.
+     - medium
+     - Loop AC in every trial at ss, -40 C and ff, 125 C, bounded at 65
+       degrees.
+     - Not yet run, listed in signoff/pending.
+   * - L4
+     - A guard ring or a route generated alone holds no device, and the
+       sign-off command refuses LVS of such a schematic.
+     - medium
+     - 'tool:' rows for the lone cells, which are judged by DRC and the
+       ring check, and by LVS inside each primitive that holds them.
+     - Six 'tool:' rows in signoff/pending: the two lone rings and the four
+       lone via stack and wire cells. In the primitives run the n-well ring
+       passed LVS inside every PMOS row, pair and mirror, the p-tap ring
+       inside the PNP, resistor and NMOS cells, the via stack's met1 to met3
+       steps inside every MOS cell, and the wire code inside both MIM
+       arrays. The via stack's li to met1 and met3 to met4 steps lie in no
+       cell that signoff can judge yet.
+   * - L5
+     - The plan's CI and study times rested on a model-load figure of 4.6 s,
+       where signoff loads the kit's models in about 0.2 s.
+     - medium
+     - Trials run through ``signoff sim ... --schematic``. The CI study has
+       its own line in the budget.
+     - Not yet run, listed in signoff/pending.
