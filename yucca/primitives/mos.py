@@ -41,8 +41,10 @@ OUTLINES = {
 PITCH_EXTRA = 940           # finger pitch less L, so neighbouring diffusions are 360 nm apart
 WIDTH_MAX = 14.0            # keeps every diffusion within 15 um of the strap below its row (LU.3)
 
-# strips, stubs and tracks
-STRIP = (30, 260)           # source strip metal from the diffusion edge
+# strips, stubs and tracks, from the diffusion's left edge
+DIFFUSION_EXTRA = 580       # diffusion length less L
+STRIP = (30, 260)           # source contact metal
+BAR = (310, 270)            # gate contact metal starts here and ends this far past L
 STUB = 320
 VIA1 = 260
 VIA2 = 280
@@ -211,7 +213,8 @@ def mos_row(name, kind, devices, w, l, stack=1, pattern="centroid", rows=1, body
         base = x + segment * pitch + outline.diffusion
         if side == "s":
             return base + STRIP[0], base + STRIP[1]
-        return base + length + 580 - STRIP[1], base + length + 580 - STRIP[0]
+        end = base + length + DIFFUSION_EXTRA
+        return end - STRIP[1], end - STRIP[0]
 
     def gate_span(row):
         return bases[row] + outline.gate, bases[row] + outline.gate + width
@@ -227,15 +230,13 @@ def mos_row(name, kind, devices, w, l, stack=1, pattern="centroid", rows=1, body
         for segment in range(stack - 1):
             ending, following = strip(x, segment, "d"), strip(x, segment + 1, "s")
             layout.paint("metal1", Rect(ending[0], gate_low, following[1], gate_high))
-            start = x + segment * pitch + outline.diffusion + length + 270
-            layout.paint("metal1", Rect(start, bar[0], start + pitch - length + 40, bar[1]))
+            base = x + segment * pitch + outline.diffusion
+            layout.paint("metal1", Rect(base + length + BAR[1], bar[0], base + pitch + BAR[0], bar[1]))
 
     # ring
     inner = Rect(0, 0, right + RING_GAP, top)
     outer = draw_ring(layout, RING[kind], inner, hv=True, port_index=len(ports), net=body)
-    ring_metal = (outer.x1 - TAP_WIDTH + (TAP_WIDTH - 430) // 2, outer.x1 - (TAP_WIDTH - 430) // 2)
-    ring_middle = (ring_metal[0] + ring_metal[1]) // 2
-    ring_middle -= ring_middle % 5
+    ring_middle = outer.x1 - TAP_WIDTH // 2
 
     # straps
     tap, contact = outline.tap

@@ -16,10 +16,12 @@ pnp_05v5_W3p40L3p40 unit, an xhigh_po resistor or a cap_mim_m3_1 capacitor.
 The layout is drawn by the Python primitives in yucca/primitives, which write
 Magic Tcl, so the next block can be drawn the same way.
 
-So far the primitive library holds the guard rings, the PNP array, the
-resistor array, the MIM capacitor array and the route primitives (via stacks
-and wires from li to met4). The block itself has no netlist, bench or layout
-yet, and every part still missing is listed in signoff/pending.
+So far the primitive library is built: guard rings, PNP and resistor arrays,
+MOS rows, matched pairs and current mirrors of g5v0d10v5 devices, MIM
+capacitor arrays, and via stacks and wires from li to met4, each catalogued at
+the block's first-cut size and at one more. Its datasheet is
+doc/primitives.rst. The block itself has no netlist, bench or layout yet, and
+every part still missing is listed in signoff/pending.
 
 ## 2. Tools
 
@@ -47,7 +49,7 @@ Both commands do all of the set-up on a fresh machine, including the venv in
 | Command       | Does |
 |---------------|------|
 | `make signoff` | builds every layout and netlist from source and runs `signoff run` on every configuration in signoff/ |
-| `make test`    | runs pytest, the layout checks of yucca/checks and the same sign-off |
+| `make test`    | runs pytest, the layout checks of yucca/checks and the same sign-off, faults included |
 
 Other targets are `make layouts`, `make netlists`, `make checks` and
 `make pending`. .ci/run installs the system packages it needs, runs
@@ -63,22 +65,25 @@ never committed, nor are GDS, waveforms or extraction output.
 | yucca/primitives | layout primitives that write Magic Tcl and SPICE |
 | yucca/build.py   | Magic batch build of the cells in design/primitives.toml |
 | yucca/checks     | layout checks on GDS with klayout.db |
-| design           | the catalogue of primitive cells and their sizes |
+| design           | the catalogue of primitive cells, their sizes and the checks each must pass |
 | benches          | ngspice decks |
 | signoff          | sign-off configurations, limits copied from the specification, pending list |
-| tests            | pytest, and cases the tests write in tests/cases |
-| doc              | design review |
+| tests            | pytest, cases the tests write in tests/cases, fault patches in tests/faults |
+| doc              | design review, datasheet of the primitive library |
 
 ## 5. Sign-off status
 
 The primitives are judged by `signoff run signoff/primitives.toml` and the
 block by `signoff run signoff/bandgap.toml`. In the run of `make test` of
-2026-12-25 by .ci/run on a clean clone, neither ended at SIGNOFF PASS.
-The block has no layout or bench and ends at SIGNOFF OPEN. The primitives pass
-DRC on the kit's KLayout and Magic decks and their spec rows, and the
-resistor and PNP arrays pass LVS. The two lone guard rings hold no device,
-which the sign-off command's LVS refuses, so they stay open under a 'tool:'
-row in signoff/pending and are judged by the ring check of yucca/checks.
-The two MIM arrays pass DRC, LVS and their spec rows. The four lone route
-cells hold no device either, so their LVS stays open under 'tool:' rows and
-their own DRC stands in.
+2026-12-25 by .ci/run on a clean clone of main, neither ended at SIGNOFF
+PASS. The block has no layout or bench and ends at SIGNOFF OPEN.
+
+The primitives end at SIGNOFF OPEN. Every cell that holds a device (PNP and
+resistor arrays, MOS rows, pairs, mirrors and MIM arrays) passed DRC on the
+kit's KLayout and Magic decks, LVS, extraction, its bench rows at tt, ss and
+ff, and the layout checks of yucca/checks, and both faults of the layout
+checks were caught. The two lone guard rings and the four lone via stack and
+wire cells hold no device, which the sign-off command's LVS refuses, so they
+stay open under 'tool:' rows in signoff/pending. The ring check and DRC stand
+in for them, and the same ring, via and wire code passes LVS inside the cells
+that use it.
