@@ -117,8 +117,8 @@ the test or run that covers each.
      - Budget redone with the sinks and output mirror, aiming at 0.65 %.
      - Not yet run for the block. Planned: the 500-sample Monte Carlo at tt
        and ss against the RSS from a 1 mV forced offset. Listed in
-       signoff/pending. The drawn input pair alone is held to its share by
-       the row pair_cq_offset (see Section 5).
+       signoff/pending. The drawn input pair alone reads 0.345 mV against
+       its share of 0.30 mV (see Section 5).
    * - R8
      - CI time fits 2 cores only narrowly
      - About 500 ngspice runs with the fault re-runs at 4.3 to 4.9 s of model
@@ -236,11 +236,19 @@ changed the plan.
 
 The input pair of the first cut (two 50/20 um devices a side, drawn as
 yucca_pair_cq_50x20 with eight 12.5/20 um units a side in two cross-coupled
-rows) is held by the row pair_cq_offset to an offset sigma of 0.366 mV, the
-plan's 0.30 mV share times the 1.22 by which a 40-sample estimate can read
-high. The kit's mismatch models leave out the threshold of pfet_g5v0d10v5,
-so the figure is optimistic. The primitives run gives the figure in the
-sign-off report of signoff/primitives.toml.
+rows) misses the plan's offset share of 0.30 mV. In the primitives run the
+extracted pair read 0.345 mV over 200 samples at a 1.5 uA tail and 0.8 V
+common mode, against the stretch row's 0.33 mV (the share times the 1.10 by
+which a 200-sample estimate can read high). Schematic runs of pairs of the
+same gate area drawn as 2, 4, 8 and 16 fingers a side gave 0.37 to 0.41 mV
+over 300 samples each (``signoff sim`` of a throw-away deck, not kept), so the
+kit's models and not the finger width set the figure. With 0.37 mV and the
+0.95 %/mV of the plan, the pair's share of VREF is 0.35 % instead of 0.29 %,
+and the RSS of Section 3.2 of the plan moves from 0.57 % to about 0.60 % (hand
+calculation). The row gates nothing, because the share is an allocation of
+the plan, not a limit of the specification, and the study sets the pair's
+size. The kit's mismatch models leave out the threshold of pfet_g5v0d10v5,
+so every sigma here is optimistic.
 
 6 Review of the study and layout plan
 =====================================
@@ -272,8 +280,9 @@ only the requirements, the locked specification and the plan.
      - medium
      - Budget redone from a kit Monte Carlo (0.41 % for the core, 0.30 mV
        for the pair), 0.57 % in all. Estimated area is a study constraint.
-     - The drawn pair's row pair_cq_offset (Section 5). make mc500 is not
-       built yet, listed in signoff/pending.
+     - The drawn pair's stretch row pair_cq_offset reads 0.345 mV, over the
+       pair's share (Section 5). make mc500 is not built yet, listed in
+       signoff/pending.
    * - L3
      - At 300/20 um the input pair's gate capacitance moves the VY pole
        from 1.59 to 0.58 MHz and the margin to 52 to 59 degrees.
