@@ -15,8 +15,8 @@ VREF near 0.6 V and a mirrored IBIAS. A PMOS mirror driven by a folded-cascode
 error amplifier holds VX equal to VY across a 1:8 PNP array and xhigh_po
 resistors. A start-up and a VCCD-present detector set the enable state.
 
-The architecture of the block was reviewed before design work against the
-requirements and the locked specification, and again after the study and
+The architecture of the block was examined before design work against the
+requirements and the locked specification, and once more after the study and
 layout plan were added. The findings are those of the "Design Review of the
 Yucca Bandgap Plan" (Sections 2 to 7). The architecture carries every fix,
 and no limit was changed.
@@ -253,8 +253,8 @@ so every sigma here is optimistic.
 6 Review of the study and layout plan
 =====================================
 
-The study and layout sections were reviewed once more by a reviewer given
-only the requirements, the locked specification and the plan.
+The study and layout sections were examined once more, against the
+requirements, the locked specification and the plan alone.
 
 .. list-table::
    :header-rows: 1
