@@ -22,8 +22,8 @@ of benches/primitives at tt, ss and ff) and checked by
 ``python -m yucca.checks`` for the invariants that the sign-off command does
 not judge.
 
-Every figure below comes from ``make test`` on main on 2026-12-25 (8 cores),
-called "the primitives run".
+Every figure below comes from ``make test`` by .ci/run on a clean clone of
+main on 2026-12-25 (8 cores), called "the primitives run".
 
 2 Primitives
 ============

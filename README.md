@@ -87,3 +87,14 @@ wire cells hold no device, which the sign-off command's LVS refuses, so they
 stay open under 'tool:' rows in signoff/pending. The ring check and DRC stand
 in for them, and the same ring, via and wire code passes LVS inside the cells
 that use it.
+
+## 6. CI time
+
+The time of .ci/run on a clean clone of main with an empty HOME is kept for
+every landing below, on this project's machine of 8 cores and pinned to two
+of them with taskset.
+
+| Date       | Landing                              | 8 cores | 2 cores | Sign-off of the primitives (8 / 2 cores) |
+|------------|--------------------------------------|---------|---------|------------------------------------------|
+| 2026-12-25 | primitive library, issue 2           | 15 s    | 16 s    | 5 s / 7 s                                |
+| 2026-12-25 | MOS, MIM and route primitives, layout checks and their faults | 48 s | 104 s | 28 s / 81 s |
