@@ -302,6 +302,11 @@ yucca_mirror_core (8224.0 against 6000), yucca_pair_cq_50x20 (8595.4 against
 6000) and yucca_mim_vref (6066.5 against 5000) are missed. The MIM's plates
 alone take about 4970 um2 for 10 pF, and the dummies, straps, tracks and
 rings of the mirror and pair cost about as much again as their gates. Magic's
-extraction counts the MIM's met4 top-plate wiring over the met3 bottom plate
-as wiring capacitance a second time (about 0.48 pF on yucca_mim_vref), which
-the MIM rows allow for.
+extraction counts the MIM's met4 top plate over the met3 bottom plate as
+wiring capacitance on top of the kit's device, which the MIM rows allow for.
+The extracted netlist of yucca_mim_vref in the primitives run holds 474 fF of
+wiring between TOP and BOT. By hand calculation with the tech file's met4 to
+met3 overlap of 84 aF/um2, the 4874 um2 of met4 over the plates give about
+410 fF and the 338 um2 of met4 over met3 outside them about 28 fF, so nearly
+all of it is the plate counted again (areas taken from the cell's GDS with
+klayout.db).
