@@ -39,6 +39,7 @@ $(STAMP): pyproject.toml
 
 netlists: $(STAMP)
 	$(PYTHON) -m yucca.build netlists
+	$(PYTHON) -m yucca.render
 
 layouts: $(STAMP)
 	$(PYTHON) -m yucca.build layouts
