@@ -187,9 +187,6 @@ def test_limits_render(tmp_path, text):
 # Bad sizing
 # ============================================================================
 
-UNDECODED = ("a sizing file that is not UTF-8 raises UnicodeDecodeError from tomllib, "
-             "which load_sizing does not turn into a SizingError")
-
 
 @pytest.mark.parametrize("text, words", [
     (lambda: cases.without("MSU"), ["MSU", "not in the sizing file"]),
@@ -206,12 +203,12 @@ UNDECODED = ("a sizing file that is not UTF-8 raises UnicodeDecodeError from tom
     (lambda: cases.sized("M2", w="9.0"), ["M2", "M1", "in w"]),
     (lambda: cases.sized("M1", w="9.0"), ["M2", "M1", "in w"]),
     (cases.garbled_syntax, ["sizing.toml", f"line {cases.table_line('yucca_error_amp')}"]),
-    pytest.param(cases.garbled_bytes, ["sizing.toml"],
-                 marks=pytest.mark.xfail(strict=True, reason=UNDECODED)),
+    (cases.garbled_bytes, ["sizing.toml"]),
+    (lambda: cases.sized("MSD", w="1.0004"), ["MSD", "w = 1.0004", "grid"]),
     (lambda: None, ["sizing.toml", "no such sizing file"]),
 ], ids=["missing device", "unknown key", "unknown cell", "unused device", "l 20.01", "l 0.49",
         "w 0.41", "w 14.01", "stack 0", "units 0", "w text", "group w second", "group w first",
-        "garbled syntax", "garbled bytes", "missing file"])
+        "garbled syntax", "garbled bytes", "w off grid", "missing file"])
 def test_bad_sizing(tmp_path, text, words):
     path = cases.write(tmp_path, text())
     with pytest.raises(SizingError) as error:
@@ -223,6 +220,11 @@ def test_bad_sizing(tmp_path, text, words):
 # ============================================================================
 # Output folder
 # ============================================================================
+
+def test_folder_as_sizing_file(tmp_path):
+    with pytest.raises(SizingError):
+        render_all(tmp_path, TEMPLATES)
+
 
 def test_failed_render_keeps_older_netlists(tmp_path, capsys):
     out = tmp_path / "netlist"

@@ -57,6 +57,9 @@ def check_device(where, entry):
         raise SizingError(f"{where}: kind = {entry['kind']!r} is not one of {sorted(DEVICES)}")
     w = _number(f"{where}: w", entry["w"])
     l = _number(f"{where}: l", entry["l"])
+    for key, value in (("w", w), ("l", l)):
+        if abs(value * 100 - round(value * 100)) > 1e-6:
+            raise SizingError(f"{where}: {key} = {value} um is not on the 10 nm grid")
     if w < WIDTH_MIN:
         raise SizingError(f"{where}: w = {w} um is below the kit's minimum of {WIDTH_MIN} um")
     if w > WIDTH_MAX:
@@ -75,7 +78,9 @@ def load_sizing(path):
             data = tomllib.load(handle)
     except FileNotFoundError:
         raise SizingError(f"{path}: no such sizing file") from None
-    except tomllib.TOMLDecodeError as error:
+    except OSError as error:
+        raise SizingError(f"{path}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: {error}") from None
 
     unknown = sorted(set(data) - set(CELLS))
