@@ -36,6 +36,9 @@ let margin[8] = abs(@m.xdut.xcore.xcascode.xmc_1.msky130_fd_pr__pfet_g5v0d10v5[v
 let margin[9] = abs(@m.xdut.xcore.xcascode.xm3_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xcascode.xm3_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let sat_margin_mv = vecmin(margin) * 1000
 
+* start-up device left on, against the 2 uA PTAT branch
+let startup_na = @m.xdut.xcore.xmsu_1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
+
 * the enabled, conducting state: VREF within 20 % of 0.6 V and at least
 * half of VT ln 8 across R3
 let drop = v(xdut.vy) - v(xdut.xcore.vq2)
@@ -57,6 +60,7 @@ end
 print idd_ua
 print ibias_ua
 print sat_margin_mv
+print startup_na
 print vref_v
 print r3_drop_mv
 .endc

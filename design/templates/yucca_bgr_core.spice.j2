@@ -27,8 +27,11 @@
                           ("R4", "VREF", "VSS")]) }}
 {{ cell.mim("cref", "VREF", "VSS") }}
 
-* start-up: compares the drop on R3 with a 2:1 pair offset, pulls GATE down
-{{ cell.row("sense", [("MSA", "SA", "VY", "SS"),
+* Start-up: pulls GATE down until VX - VQ2, the drop on R3 in the loop,
+* passes the offset of a 2:1 pair. VX is taken rather than VY because Q1
+* holds it under 1 V however hard the mirror is driven, so the pair never
+* leaves its input range with the start-up still on.
+{{ cell.row("sense", [("MSA", "SA", "VX", "SS"),
                       ("MSB", "SB", "VQ2", "SS")], body="VDDA") }}
 {{ cell.row("sense_load", [("MSL", "SA", "SB", "VSS"),
                            ("MSK", "SB", "SB", "VSS")], body="VSS") }}

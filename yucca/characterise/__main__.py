@@ -6,6 +6,7 @@ import argparse
 import math
 import sys
 
+from . import table
 from .tc import SweepError, box_tc, read_sweep
 
 PROGRAM = "python -m yucca.characterise"
@@ -25,7 +26,18 @@ def main(argv=None):
     tc.add_argument("file")
     tc.add_argument("--reference-temperature", type=float, default=27.0, metavar="C")
     tc.add_argument("--limit", type=float, metavar="PPM")
+    margins = commands.add_parser("table", help="figures of a sign-off run with their margins")
+    margins.add_argument("values", help="spec/values.csv of a signoff run")
+    margins.add_argument("configs", nargs="+", help="configuration files that hold the rows")
     options = parser.parse_args(argv)
+
+    if options.command == "table":
+        try:
+            print(table.render(table.rows(options.values, table.read_limits(options.configs))), end="")
+        except SweepError as error:
+            print(f"{PROGRAM}: {error}", file=sys.stderr)
+            return 2
+        return 0
 
     try:
         if options.limit is not None and not (math.isfinite(options.limit) and options.limit >= 0):

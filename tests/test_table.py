@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# test_table.py  Datasheet table of sign-off figures
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from yucca.characterise import SweepError
+from yucca.characterise.__main__ import main
+from yucca.characterise.table import margin, parse_where, read_limits, rows
+
+LIMITS = """
+[[spec]]
+name = "tc_ppm"
+max  = 60
+
+[[spec]]
+name = "mirror_saturation"
+min  = 50
+"""
+
+VALUES = """row,where,value,unit,netlist
+tc_ppm,ss,36.4,ppm/C,schematic
+tc_ppm,tt,60.01,ppm/C,schematic
+mirror_saturation,sf temp=-40 vdd=3.0,49.9,mV,schematic
+mirror_saturation,ff temp=125,360,mV,schematic
+"""
+
+
+@pytest.fixture
+def limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    return read_limits([path])
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_margins_of_both_senses(tmp_path, limits):
+    table = rows(write(tmp_path, VALUES), limits)
+    assert [entry[6] for entry in table] == ["23.6", "-0.01", "-0.1", "310"]
+    assert table[2][1:4] == ["sf", "-40", "3.0"]
+    assert table[0][1:4] == ["ss", "27", "corner"]
+
+
+def test_margin_takes_the_nearer_limit():
+    both = {"min": 0.48, "max": 0.72}
+    assert margin(both, 0.70) == pytest.approx(0.02)
+    assert margin(both, 0.50) == pytest.approx(0.02)
+    assert margin(both, 0.47) == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,value\ntc_ppm,tt,1\n",
+    VALUES.replace("36.4", "fast"),
+    VALUES.replace("36.4", "nan"),
+    VALUES.replace("tc_ppm,ss", "psrr,ss"),
+    VALUES.replace("temp=125", "hot=125"),
+], ids=["empty", "columns", "text figure", "nan", "unknown row", "unknown condition"])
+def test_bad_values_fail(tmp_path, limits, text):
+    with pytest.raises(SweepError):
+        rows(write(tmp_path, text), limits)
+
+
+def test_missing_files_fail(tmp_path, limits):
+    with pytest.raises(SweepError):
+        rows(tmp_path / "none.csv", limits)
+    with pytest.raises(SweepError):
+        read_limits([tmp_path / "none.toml"])
+    assert main(["table", str(tmp_path / "none.csv"), str(tmp_path / "none.toml")]) == 2
+
+
+def test_row_without_limit_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "gain"\n')
+    with pytest.raises(SweepError):
+        read_limits([path])
+
+
+def test_where_reads_corner_and_conditions():
+    assert parse_where("fs") == ("fs", "27", "corner")
+    assert parse_where("tt temp=27 vdd=3.3") == ("tt", "27", "3.3")

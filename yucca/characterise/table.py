@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------------
+# table.py  Datasheet table of sign-off figures with their margins
+# ----------------------------------------------------------------------------
+
+import csv
+import math
+import tomllib
+from pathlib import Path
+
+from .tc import SweepError
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
+def read_limits(paths):
+    """Every [[spec]] row of the given configuration files, by name."""
+    limits = {}
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            raise SweepError(f"{path}: {error}") from None
+        for spec in data.get("spec", []):
+            if "min" not in spec and "max" not in spec:
+                raise SweepError(f"{path}: row {spec.get('name')} has no limit")
+            limits[spec["name"]] = spec
+    return limits
+
+
+def parse_where(where):
+    corner, *settings = where.split()
+    found = {"temp": "27", "vdd": "corner"}
+    for setting in settings:
+        key, _, value = setting.partition("=")
+        if key not in found or not value:
+            raise SweepError(f"unreadable condition {setting!r} in {where!r}")
+        found[key] = value
+    return corner, found["temp"], found["vdd"]
+
+
+def margin(spec, value):
+    """Distance inside the nearer limit; negative when the limit is missed."""
+    distances = []
+    if "max" in spec:
+        distances.append(spec["max"] - value)
+    if "min" in spec:
+        distances.append(value - spec["min"])
+    return min(distances)
+
+
+def rows(values_csv, limits):
+    path = Path(values_csv)
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+            header = list(records[0]) if records else None
+    except OSError as error:
+        raise SweepError(f"{path}: {error.strerror}") from None
+    if header != COLUMNS:
+        raise SweepError(f"{path}: expected the columns {', '.join(COLUMNS)}")
+    table = []
+    for number, record in enumerate(records, start=2):
+        name = record["row"]
+        if name not in limits:
+            raise SweepError(f"{path}, line {number}: row {name} is in no configuration")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise SweepError(f"{path}, line {number}: {record['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SweepError(f"{path}, line {number}: {value} is not a finite figure")
+        corner, temperature, vdd = parse_where(record["where"])
+        spec = limits[name]
+        bound = " and ".join(f"{'at least' if key == 'min' else 'at most'} {spec[key]:g}"
+                             for key in ("min", "max") if key in spec)
+        table.append([name, corner, temperature, vdd, f"{value:.4g}", bound,
+                      f"{margin(spec, value):.4g}", record["unit"], record["netlist"]])
+    if not table:
+        raise SweepError(f"{path}: no figures")
+    return table
+
+
+def render(table):
+    heading = ["Row", "Corner", "Temperature (C)", "VDDA (V)", "Figure", "Limit", "Margin",
+               "Unit", "Netlist"]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for entry in [heading] + table:
+        lines.append(f"   * - {entry[0]}")
+        lines.extend(f"     - {cell}" for cell in entry[1:])
+    return "\n".join(lines) + "\n"
