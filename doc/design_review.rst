@@ -23,13 +23,18 @@ and no limit was changed.
 
 So far the primitive library is built: guard rings, PNP and resistor arrays,
 MOS rows, matched pairs, current mirrors, MIM arrays, via stacks and wires,
-with the layout checks of yucca/checks. The block has no schematic, bench,
-layout or study yet, so the tests of most findings have not been run, and
-each of them stands in signoff/pending.
+with the layout checks of yucca/checks. The four cells of the block have
+schematics, rendered from design/sizing.toml, and the tc and iq benches hold
+them at the five corners. The block has no layout, no AC, start-up or Monte
+Carlo bench and no study yet, so the tests of several findings have not been
+run, and each of them stands in signoff/pending.
 
 The run named "the primitives run" below is ``make test`` by .ci/run on a
 clean clone of main on 2026-12-25 (8 cores), which runs pytest,
-``python -m yucca.checks`` and ``signoff run`` on both configurations.
+``python -m yucca.checks`` and ``signoff run`` on both configurations. The
+run named "the schematic run" is ``signoff run signoff/bandgap.toml`` in the
+main tree on 2026-12-25 at commit 1ffc0de (8 cores). Its figures are listed
+at every corner and temperature in "Yucca Bandgap Schematic", Section 2.
 
 2 Findings
 ==========
@@ -54,20 +59,30 @@ the test or run that covers each.
      - high
      - Release on PNP conduction with 3 sigma margin. Steady start-up
        current under 1 % of the PTAT current.
-     - Not yet run. Planned: startup with 40 samples at ss and fs, -40 C,
-       the row startup_offset, and the fault with the start-up gate at VSS
-       (must fail spec:startup_settle). Listed in signoff/pending.
+     - The start-up of the core senses VX - VQ2, which is the drop across
+       R3 in the loop, against the offset of a 2:1 PMOS pair, so it
+       releases on conduction in Q2 (case T3). In the schematic run the
+       start-up device carries at most 0.31 pA at 125 C (sf), against 20
+       nA for 1 % of the PTAT current. Not yet run: startup with 40 samples
+       at ss and fs, -40 C, the row startup_offset, and the fault with the
+       start-up gate at VSS. Listed in signoff/pending.
    * - R2
      - ngspice drops the temperature coefficient of xhigh_po
-     - Withdrawn. A lone 2.85 x 18.94 um unit reads 14.888, 13.418 and
-       11.849 kOhm at -40, 27 and 125 C (tt), which is what the body's tc1
-       and tc2 give. The coefficient of the finding is not in the kit.
-     - none
-     - The design is held to TC on the kit's models as they are, and the
-       own row tc_ppm_resistor_tc is dropped.
-     - Not yet run. Planned: a lone unit held to +11.0 % at -40 C and
-       -11.7 % at 125 C against 27 C. Listed in signoff/pending as
-       yucca:test:xhigh_po_tc.
+     - The plan withdrew the finding, but on this machine it holds for the
+       body of the unit (case T1). A 2.85 x 18.94 um unit reads 13.602,
+       13.605 and 13.589 kOhm at -40, 27 and 125 C (tt), where the body's
+       tc1 and tc2 give +11.0 % and -11.7 %.
+     - high
+     - The signed-off figures are those of the kit as ngspice applies it.
+       R2 / R3 is set at 9.6, between the best ratio of those runs (9.8)
+       and that of runs with the coefficient restored (9.6), and the
+       difference stays open in signoff/pending.
+     - tests/test_resistor_tc.py holds the long unit to +11.0 % and -11.7 %
+       and the core's 3.8 um unit to +10.6 % and -11.9 % (hand calculation
+       with the heads' own coefficients), within 0.3 %. Both fail here and
+       are kept as strict xfails. The row yucca:test:xhigh_po_tc stays in
+       signoff/pending with the readings, and yucca:spec:tc_ppm_resistor_tc
+       with the exploration's figures.
    * - R3
      - The amplifier's self-bias defines no current
      - Self-biased sinks give I_branch = I_sink - I_tail/2, which runs away
@@ -102,7 +117,11 @@ the test or run that covers each.
      - No segment over 20 um. A longer device is a series stack of segments
        with one gate, drawn and netlisted alike.
      - The MOS primitives stop with an error naming l for a segment outside
-       0.5 to 20 um and w for a width below 0.42 um (tests/test_mos.py). The
+       0.5 to 20 um and w for a width below 0.42 um (tests/test_mos.py), and
+       so does the netlist renderer, naming the device too, for l of 20.01
+       and 0.49 um and w of 0.41 um in design/sizing.toml
+       (tests/test_render.py). No segment of the block is longer than
+       20 um. The
        mirror yucca_mirror_core_l40 draws every unit as two 20 um segments
        on one gate. In the primitives run it passed DRC on both decks, LVS,
        pex and its four ratio rows at tt, ss and ff, and the layout checks
@@ -115,8 +134,12 @@ the test or run that covers each.
        is 0.96 %, for fifteen estimates that must all pass.
      - medium
      - Budget redone with the sinks and output mirror, aiming at 0.65 %.
-     - Not yet run for the block. Planned: the 500-sample Monte Carlo at tt
-       and ss against the RSS from a 1 mV forced offset. Listed in
+     - The offset bench forces 1 mV between VY and the amplifier's
+       non-inverting input at tt, 27 C, and VREF moves by -0.960 %
+       (tests/test_bandgap_benches.py holds it to -0.96 within 0.1). The
+       other corners read -0.950 to -0.957 % (``signoff sim`` of the same
+       bench on the same commit). Not yet run: the 500-sample Monte Carlo at
+       tt and ss against the RSS from this sensitivity, listed in
        signoff/pending. The drawn input pair alone reads 0.345 mV against
        its share of 0.30 mV (see Section 5).
    * - R8
@@ -218,10 +241,15 @@ changed the plan.
        to 77 ppm/C. The optimum is 9.5 with 18.2 ppm/C at the worst corner.
      - R2 / R3 = 9.5 (19 units against 2) as the first cut, refined by the
        study.
-     - Not yet run. Planned: the tc bench at every corner and the schematic
-       item of tc_ppm. Listed in signoff/pending. The catalogue's core
-       resistor array is drawn at 20:20:2:10 units as a primitive size, not
-       as the block's choice.
+     - The tc bench at every corner. In the schematic run tc_ppm/schematic
+       reads 31.8 (ff) to 36.4 ppm/C (ss) at R2 / R3 = 9.6, 23.6 ppm/C
+       inside the limit. In exploration runs of the transistor-level schematic
+       (9.0, 10.0 and 10.5 with the 18.94 um unit, the rest with the 3.8 um
+       unit, odd counts allowed), ratios of 9.0, 9.4, 9.6, 9.8, 10.0 and
+       10.5 gave a worst corner of 119, 59, 36, 22, 42 and 109 ppm/C on the
+       kit as ngspice applies it, and 9.4, 9.6 and 9.8 gave 30, 21 and 41
+       ppm/C with the body's coefficient restored (case T1). The catalogue's core array yucca_res_core is
+       now the block's set, 96:96:10:48 units of 2.85 x 3.8 um.
    * - S2
      - At sf, 3.0 V, -40 C a 10/20 um cascode needs 2.0 V of source-gate
        voltage, which leaves a 10/20 um mirror device 0.24 V against a
@@ -230,9 +258,12 @@ changed the plan.
        VCASC between 0.4 and 0.8 V.
      - The primitives are drawn at these sizes: yucca_mos_casc holds four
        cascodes of 10/4 um units (40/4 um for M5, M6 and M7) and
-       yucca_mirror_core holds M1, M2 and M4 at 40/20 um. The saturation
-       margin at sf is not yet run. Planned: the iq bench. Listed in
-       signoff/pending.
+       yucca_mirror_core holds M1, M2 and M4 at 40/20 um, and the block
+       uses the same sizes. The iq bench prints the least VSD less VDSAT of
+       the core's ten mirror and cascode devices. In the schematic run the
+       row mirror_saturation reads 362 mV at sf, 3.0 V, -40 C and 359 mV at
+       ss, 3.0 V, -40 C, the worst of fifteen points, against 50 mV. VCASC
+       lies between 0.63 and 0.95 V.
 
 The input pair of the first cut (two 50/20 um devices a side, drawn as
 yucca_pair_cq_50x20 with eight 12.5/20 um units a side in two cross-coupled
@@ -271,8 +302,9 @@ requirements, the locked specification and the plan alone.
      - high
      - One common unit short enough for steps of 0.1, or R2 completed by a
        parallel pair. The study chooses the unit and the counts.
-     - The resistor array draws any unit length from 2 to 200 um and any
-       counts, and the centroid check holds every array it draws. The
+     - The common unit is 2.85 x 3.8 um (2.77 kOhm at tt) with R3 of 10
+       units. The centroid arrangement can centre only one odd count (case
+       T2), so R1 = R2 is even and R2 / R3 moves in steps of 0.2. The
        study's variable is not built yet, listed in signoff/pending.
    * - L2
      - With 17.5 and 13 mV um and 2000 um2 of input device, the sinks and
@@ -310,3 +342,80 @@ requirements, the locked specification and the plan alone.
      - Trials run through ``signoff sim ... --schematic``. The CI study has
        its own line in the budget.
      - Not yet run, listed in signoff/pending.
+
+7 Found while designing the schematic
+=====================================
+
+The cases below came up while the schematics and the tc and iq benches were
+built. Each is fixed or held open as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The kit's xhigh_po body is a resistor whose value is an expression
+       of its own voltage, and its tc1 and tc2 sit only on its .model
+       (tc1 = -1.47e-3 - 5e-7 times the sheet parameter, which is -2.47e-3 at
+       its nominal 2000, and tc2 = 2.7e-6).
+       ngspice-45 applies a .model's coefficients to a plain resistor but
+       not to such a one (a 1 kOhm test pair read 1107, 997 and 880 ohm
+       plain and 1000 ohm at every temperature as an expression), so only
+       the heads move with temperature. The same readings came from plain
+       ngspice with the kit's full library and from ``signoff sim``.
+     - Nothing in the repository may patch the kit. R2 / R3 is chosen to
+       hold the limit both ways: 9.6 reads 31.8 to 36.4 ppm/C as signed
+       off and 17.4 to 20.5 ppm/C in a run of the same benches with a copy
+       of the kit's resistor model, made outside the repository, that
+       carries tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body's instance line
+       (exploration of 2026-12-25, not repeatable from the repository).
+     - tests/test_resistor_tc.py (strict xfails, and a test that the heads
+       alone move as their coefficients give). Rows yucca:test:xhigh_po_tc
+       and yucca:spec:tc_ppm_resistor_tc in signoff/pending.
+   * - T2
+     - The point-symmetric arrangement of the resistor and MOS arrays can
+       centre only one odd unit count, so the plan's R1 = R2 = 19 units of
+       13.42 kOhm cannot be drawn, and with that unit R2 / R3 can only be
+       9.0 or 10.0 (69 to 77 ppm/C in the plan's ideal core).
+     - A 3.8 um unit with R3 of 10 units, R1 = R2 = 96 and R4 = 48.
+     - The render fails with the primitive's message for two odd counts;
+       the centroid check on yucca_res_core (0.0 nm in the primitives run).
+   * - T3
+     - A start-up comparator on VY and VQ2 leaves its input range when an
+       enable transient drives the mirror hard: VY rose past the PMOS
+       pair's reach, both devices turned off, and the start-up held GATE
+       down with VREF near 3.2 V (fs, 3.6 V, 125 C, in a transient probe
+       with EN stepped at 10 us).
+     - The pair compares VX with VQ2. Q1 holds VX under 1 V however hard
+       the mirror is driven, and VX equals VY in the loop, so the sensed
+       drop is still the one across R3.
+     - Not yet covered by a bench. The same probe then settled at every
+       other corner and temperature, but stopped at fs, 125 C with
+       "timestep too small". The startup bench and the fault with the
+       start-up gate at VSS are listed in signoff/pending.
+   * - T4
+     - The kit's models admit solutions far outside the rails (VY near
+       -120 V, carried by the cascode's drain leakage), and an operating
+       point or a DC temperature sweep of the closed loop can land on one:
+       a sweep at ff read VREF of 3.13 V at one temperature, and the
+       default first iteration overflowed in the resistor's expression at
+       tt.
+     - The tc and iq benches start from a node set in the conducting state.
+       The tc bench sweeps up and down and prints 1000 when the sweeps
+       differ by more than 1 ppm/C, when any point's VREF leaves 0.48 to
+       0.72 V, or when the drop across R3 falls below half of VT ln 8. The
+       iq bench prints a failing current and margin on the same checks.
+     - The schematic run at all five corners, and the fault pnp_array_1to1,
+       whose 1:1 array leaves no drop across R3 and fails spec:tc_ppm.
+   * - T5
+     - The fault resistor_off_centroid moves one unit of the resistor with
+       the fewest units by 50 nm. With R3 at 10 units that moves its
+       centroid by exactly 5 nm, which the check allows, so the fault was
+       no longer caught on yucca_res_core.
+     - The fault moves the unit by 100 nm.
+     - The primitives run on the fault: 10.0 nm on yucca_res_core and 33.3
+       nm on yucca_res_pair_1p41.

@@ -121,8 +121,8 @@ that the cell declares.
      - pass
      - ring, dummies, centroid, centre
    * - yucca_res_core
-     - R1, R2, R3, R4 of 20, 20, 2, 10 units, 2.85 x 18.94 um, 2 rows
-     - 5837.4
+     - R1, R2, R3, R4 of 96, 96, 10, 48 units, 2.85 x 3.8 um, 2 rows
+     - 12397.9
      - pass
      - ring, dummies, centroid
    * - yucca_res_pair_1p41
@@ -229,8 +229,8 @@ up to the next label. The checks are listed below.
 
 Two faults under tests/faults are planted by the sign-off command in a copy of
 the project. In the primitives run, resistor_off_centroid (the first unit of
-the resistor with the fewest units drawn 50 nm to the right) made the
-centroid check fail at 25.0 nm on yucca_res_core and 16.7 nm on
+the resistor with the fewest units drawn 100 nm to the right) made the
+centroid check fail at 10.0 nm on yucca_res_core and 33.3 nm on
 yucca_res_pair_1p41, and guard_ring_open (every ring open at its upper left
 corner) made the ring check fail on every ringed cell.
 

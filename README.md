@@ -19,9 +19,11 @@ Magic Tcl, so the next block can be drawn the same way.
 So far the primitive library is built: guard rings, PNP and resistor arrays,
 MOS rows, matched pairs and current mirrors of g5v0d10v5 devices, MIM
 capacitor arrays, and via stacks and wires from li to met4, each catalogued at
-the block's first-cut size and at one more. Its datasheet is
-doc/primitives.rst. The block itself has no netlist, bench or layout yet, and
-every part still missing is listed in signoff/pending.
+the block's size and at one more. Its datasheet is doc/primitives.rst. The
+four cells of the block have schematics, rendered from one sizing file
+(design/sizing.toml) through Jinja2 templates, and the tc and iq benches hold
+them at the five corners (doc/schematic.rst). The block has no layout yet,
+and every part still missing is listed in signoff/pending.
 
 ## 2. Tools
 
@@ -35,7 +37,7 @@ name the folder that holds the sky130A kit.
 | KLayout   | DRC, and the klayout.db layout checks (the Python module is installed into the venv) |
 | ngspice   | the benches |
 | signoff   | the sign-off command |
-| Python 3.11 or later, with venv | the primitives, the build and the tests |
+| Python 3.11 or later, with venv | the primitives, the netlist renderer (Jinja2, pinned in pyproject.toml), the build and the tests |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -64,19 +66,29 @@ never committed, nor are GDS, waveforms or extraction output.
 |------------------|----------|
 | yucca/primitives | layout primitives that write Magic Tcl and SPICE |
 | yucca/build.py   | Magic batch build of the cells in design/primitives.toml |
+| yucca/render.py  | the block's netlists from design/sizing.toml and design/templates |
+| yucca/characterise | box-method TC of a sweep, and the table of a run's figures with their margins |
 | yucca/checks     | layout checks on GDS with klayout.db |
-| design           | the catalogue of primitive cells, their sizes and the checks each must pass |
+| design           | the catalogue of primitive cells with the checks each must pass, the block's sizing file and netlist templates |
 | benches          | ngspice decks |
 | signoff          | sign-off configurations, limits copied from the specification, pending list |
 | tests            | pytest, cases the tests write in tests/cases, fault patches in tests/faults |
-| doc              | design review, datasheet of the primitive library |
+| doc              | design review, datasheet of the primitive library, schematic figures of the block |
 
 ## 5. Sign-off status
 
 The primitives are judged by `signoff run signoff/primitives.toml` and the
 block by `signoff run signoff/bandgap.toml`. In the run of `make test` of
 2026-12-25 by .ci/run on a clean clone of main, neither ended at SIGNOFF
-PASS. The block has no layout or bench and ends at SIGNOFF OPEN.
+PASS.
+
+The block ends at SIGNOFF OPEN. Its schematic items of tc_ppm,
+supply_current and the own row mirror_saturation pass at all five corners,
+and the fault pnp_array_1to1 is caught by spec:tc_ppm. Every extracted item
+waits for the layout, and the rows whose benches are not built yet stay
+open. The kit's xhigh_po body loses its temperature coefficient in
+ngspice-45 here, so the signed-off TC is that of flat resistor bodies, which
+signoff/pending states.
 
 The primitives end at SIGNOFF OPEN. Every cell that holds a device (PNP and
 resistor arrays, MOS rows, pairs, mirrors and MIM arrays) passed DRC on the
