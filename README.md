@@ -106,7 +106,8 @@ The time of .ci/run on a clean clone of main with an empty HOME is kept for
 every landing below, on this project's machine of 8 cores and pinned to two
 of them with taskset.
 
-| Date       | Landing                              | 8 cores | 2 cores | Sign-off of the primitives (8 / 2 cores) |
-|------------|--------------------------------------|---------|---------|------------------------------------------|
-| 2026-12-25 | primitive library, issue 2           | 15 s    | 16 s    | 5 s / 7 s                                |
-| 2026-12-25 | MOS, MIM and route primitives, layout checks and their faults | 48 s | 104 s | 28 s / 81 s |
+| Date       | Landing                              | 8 cores | 2 cores | Sign-off runs (8 / 2 cores) |
+|------------|--------------------------------------|---------|---------|-----------------------------|
+| 2026-12-25 | primitive library, issue 2           | 15 s    | 16 s    | primitives 5 s / 7 s        |
+| 2026-12-25 | MOS, MIM and route primitives, layout checks and their faults | 48 s | 104 s | primitives 28 s / 81 s |
+| 2026-12-25 | block schematics from the sizing file, tc and iq benches, issue 7 | 283 s | 588 s | primitives 38 s / 94 s, block 171 s / 420 s |
