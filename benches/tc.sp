@@ -2,9 +2,10 @@
 * ----------------------------------------------------------------------------
 
 * Enabled block, IBIAS sourcing into 1.0 V. The node set starts the first
-* operating point in the conducting state; both sweeps then carry their
-* state from point to point, so a sweep that falls out of it shows as a
-* difference between them or as a point that fails the checks below.
+* operating point in the conducting state. ngspice solves every point of a
+* temperature sweep again with gmin stepping, as its log shows, so the two
+* sweeps mostly agree point for point. A point that lands outside the
+* conducting state fails the checks below.
 
 VDDA vdda 0 {vdd}
 VCCD vccd 0 {vccd}

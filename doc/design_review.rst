@@ -137,8 +137,8 @@ the test or run that covers each.
      - The offset bench forces 1 mV between VY and the amplifier's
        non-inverting input at tt, 27 C, and VREF moves by -0.960 %
        (tests/test_bandgap_benches.py holds it to -0.96 within 0.1). The
-       other corners read -0.950 to -0.957 % (``signoff sim`` of the same
-       bench on the same commit). Not yet run: the 500-sample Monte Carlo at
+       other corners read -0.955 to -0.958 % (``signoff sim`` of the same
+       bench at commit 507a0f3). Not yet run: the 500-sample Monte Carlo at
        tt and ss against the RSS from this sensitivity, listed in
        signoff/pending. The drawn input pair alone reads 0.345 mV against
        its share of 0.30 mV (see Section 5).
@@ -400,12 +400,15 @@ built. Each is fixed or held open as stated.
    * - T4
      - The kit's models admit solutions far outside the rails (VY near
        -120 V, carried by the cascode's drain leakage), and an operating
-       point or a DC temperature sweep of the closed loop can land on one:
+       point or a DC temperature sweep of the closed loop can land on one.
+       In exploration runs at other resistor ratios, without the node set,
        a sweep at ff read VREF of 3.13 V at one temperature, and the
        default first iteration overflowed in the resistor's expression at
        tt.
      - The tc and iq benches start from a node set in the conducting state.
-       The tc bench sweeps up and down and prints 1000 when the sweeps
+       ngspice solves each point of the temperature sweep again with gmin
+       stepping, so the node set steers the first point most. The tc bench
+       sweeps up and down and prints 1000 when the sweeps
        differ by more than 1 ppm/C, when any point's VREF leaves 0.48 to
        0.72 V, or when the drop across R3 falls below half of VT ln 8. The
        iq bench prints a failing current and margin on the same checks.
