@@ -67,7 +67,7 @@ never committed, nor are GDS, waveforms or extraction output.
 | yucca/primitives | layout primitives that write Magic Tcl and SPICE |
 | yucca/build.py   | Magic batch build of the cells in design/primitives.toml |
 | yucca/render.py  | the block's netlists from design/sizing.toml and design/templates |
-| yucca/characterise | box-method TC of a sweep, and the table of a run's figures with their margins |
+| yucca/characterise | box-method TC of a sweep, loop gain, phase margin and Bode plot of the loop bench, and the table of a run's figures with their margins |
 | yucca/checks     | layout checks on GDS with klayout.db |
 | design           | the catalogue of primitive cells with the checks each must pass, the block's sizing file and netlist templates |
 | benches          | ngspice decks |
