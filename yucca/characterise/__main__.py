@@ -34,7 +34,8 @@ def main(argv=None):
         description="Prints pm_deg, ugf_khz, loop_gain_db, crossings, pole_vx_mhz and pole_vy_mhz. "
                     "A loop that does not cross unity exactly once from a negative-feedback start prints "
                     "pm_deg = 0 and no ugf_khz, and a disabled operating point prints pm_deg = 0 alone. "
-                    "Both give the reason on stderr and exit 0. An input pole beyond the sweep prints no "
+                    "Both give the reason on stderr and exit 0. An input pole, read where the transfer from "
+                    "GATE lags its phase at the lowest frequency by 45 degrees, beyond the sweep prints no "
                     "line, and the command then exits 2.")
     probe.add_argument("file", help="loop_probe.txt of the loop bench")
     bode = commands.add_parser("bode", help="Bode plot of the loop gain")

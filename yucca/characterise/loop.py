@@ -144,14 +144,22 @@ def margin(frequencies, gains, enabled=True):
 
 
 def input_pole(frequencies, transfer, name):
-    """First fall 3 dB below the value at the lowest frequency."""
-    level = abs(transfer[0]) / math.sqrt(2)
-    if level == 0:
-        raise SweepError(f"{name} is zero at {frequencies[0]:g} Hz")
+    """First frequency where the transfer lags its phase at the lowest one by 45 degrees.
+
+    The pole of a single-pole node. GATE to VX never falls 3 dB, because
+    GATE and VY couple into VX through capacitance, so the lag is used.
+    """
+    if any(value == 0 for value in transfer):
+        raise SweepError(f"{name} is zero within the sweep")
+    phases = unwrapped_phase(transfer)
+    lags = [phase - phases[0] for phase in phases]
+    quarter = -math.pi / 4
     for index in range(1, len(transfer)):
-        if abs(transfer[index]) < level:
-            return log_crossing(frequencies, transfer, index - 1, level)[1]
-    raise SweepError(f"{name} stays within 3 dB of its value at {frequencies[0]:g} Hz "
+        if lags[index] <= quarter:
+            fraction = (quarter - lags[index - 1]) / (lags[index] - lags[index - 1])
+            span = math.log(frequencies[index] / frequencies[index - 1])
+            return frequencies[index - 1] * math.exp(fraction * span)
+    raise SweepError(f"{name} lags less than 45 degrees behind its phase at {frequencies[0]:g} Hz "
                      f"up to {frequencies[-1]:g} Hz")
 
 
