@@ -18,7 +18,7 @@ STAMP       := $(VENV)/.installed
 
 CONFIGS := signoff/primitives.toml signoff/bandgap.toml
 
-.PHONY: all setup layouts netlists checks pytest signoff test pending clean
+.PHONY: all setup layouts netlists checks pytest signoff test pending bode clean
 
 all: signoff
 
@@ -73,6 +73,19 @@ test: pytest checks signoff
 
 pending:
 	@cat signoff/pending
+
+# ============================================================================
+# Views for the documents
+# ============================================================================
+
+# Loop gain at the corner of least phase margin, from the loop bench's data
+BODE_RUN := build/bode
+
+bode: netlists
+	rm -rf $(BODE_RUN)
+	signoff sim signoff/bandgap.toml loop --corner ss --at temp=-40 --schematic --out $(BODE_RUN) -j 1
+	$(PYTHON) -m yucca.characterise bode $(BODE_RUN)/spec/loop/ss_temp_*/loop_probe.txt \
+	    --out doc/figures/loop_bode_ss_m40c.png --title "Loop gain, ss, 3.0 V, -40 C (schematic)"
 
 clean:
 	rm -rf build
