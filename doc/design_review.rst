@@ -24,17 +24,18 @@ and no limit was changed.
 So far the primitive library is built: guard rings, PNP and resistor arrays,
 MOS rows, matched pairs, current mirrors, MIM arrays, via stacks and wires,
 with the layout checks of yucca/checks. The four cells of the block have
-schematics, rendered from design/sizing.toml, and the tc and iq benches hold
-them at the five corners. The block has no layout, no AC, start-up or Monte
-Carlo bench and no study yet, so the tests of several findings have not been
-run, and each of them stands in signoff/pending.
+schematics, rendered from design/sizing.toml, and the tc, iq, psrr, line,
+amp and loop benches hold them at the five corners. The block has no layout,
+no start-up or Monte Carlo bench and no study yet, so the tests of several
+findings have not been run, and each of them stands in signoff/pending.
 
 The run named "the primitives run" below is ``make test`` by .ci/run on a
 clean clone of main on 2026-12-25 (8 cores), which runs pytest,
 ``python -m yucca.checks`` and ``signoff run`` on both configurations. The
-run named "the schematic run" is ``signoff run signoff/bandgap.toml`` in the
-main tree on 2026-12-25 at commit 1ffc0de (8 cores). Its figures are listed
-at every corner and temperature in "Yucca Bandgap Schematic", Section 2.
+run named "the AC run" is ``signoff run signoff/bandgap.toml`` in the main
+tree on 2026-12-25 at commit 9ffd2b5 (8 cores), after the amplifier was
+resized (Section 8). Its figures are listed at every corner and temperature
+in "Yucca Bandgap Schematic", Sections 2 to 4.
 
 2 Findings
 ==========
@@ -61,7 +62,7 @@ the test or run that covers each.
        current under 1 % of the PTAT current.
      - The start-up of the core senses VX - VQ2, which is the drop across
        R3 in the loop, against the offset of a 2:1 PMOS pair, so it
-       releases on conduction in Q2 (case T3). In the schematic run the
+       releases on conduction in Q2 (case T3). In the AC run the
        start-up device carries at most 0.31 pA at 125 C (sf), against 20
        nA for 1 % of the PTAT current. Not yet run: startup with 40 samples
        at ss and fs, -40 C, the row startup_offset, and the fault with the
@@ -90,8 +91,13 @@ the test or run that covers each.
        2.04 V (ff, 3.6 V, 125 C).
      - high
      - Sinks and cascodes biased from a branch of about 1 uA fed from GATE.
-     - Not yet run. Planned: the row amp_bias_ratio (currents within 10 % at
-       3.0 and 3.6 V, -40 and 125 C). Listed in signoff/pending.
+     - The amp bench prints the tail, reference, sink and folding-branch
+       currents, and the row amp_bias_ratio holds six ratios within 10 % of
+       design at 3.0 and 3.6 V, -40 and 125 C. In the AC run the worst is
+       3.85 % (the reference branch against M2, sf, 3.6 V, -40 C), and
+       tests/test_bandgap_benches.py recomputes the six errors from the
+       printed currents at tt. The same bias also closes a loop through
+       GATE, which case A2 takes up.
    * - R4
      - The skewed corners are the worst ones and ran only at 3.3 V
      - Shifter pull-down to load ratio 0.62 at ss, 3.0 V, VCCD 1.62 V, -40 C
@@ -99,8 +105,11 @@ the test or run that covers each.
      - high
      - sf at 3.0 V, fs at 3.6 V and VCCD 1.62 V. Shifter sized at fs,
        headroom at sf, both at -40 C.
-     - Not yet run. Planned: every row of signoff/bandgap.toml at sf and fs,
-       the shifter bench at -40 C among them. Listed in signoff/pending.
+     - Every row of signoff/bandgap.toml runs at sf (3.0 V) and fs (3.6 V,
+       VCCD 1.62 V). In the AC run the least supply rejection at 100 Hz and
+       the least phase margin are both at ss, 3.0 V, -40 C (82.6 dB and
+       73.9 deg), and the widest bias ratio error at sf, 3.6 V, -40 C. The
+       shifter bench is not built yet, listed in signoff/pending.
    * - R5
      - Losing VCCD after enable leaves the block on
      - VDDA 3.3 V, EN high. VCCD and EN fall to 0 V, the loads hold EN_HV
@@ -241,8 +250,8 @@ changed the plan.
        to 77 ppm/C. The optimum is 9.5 with 18.2 ppm/C at the worst corner.
      - R2 / R3 = 9.5 (19 units against 2) as the first cut, refined by the
        study.
-     - The tc bench at every corner. In the schematic run tc_ppm/schematic
-       reads 31.8 (ff) to 36.4 ppm/C (ss) at R2 / R3 = 9.6, 23.6 ppm/C
+     - The tc bench at every corner. In the AC run tc_ppm/schematic
+       reads 32.0 (ff) to 36.6 ppm/C (ss) at R2 / R3 = 9.6, 23.4 ppm/C
        inside the limit. In exploration runs of the transistor-level schematic
        (9.0, 10.0 and 10.5 with the 18.94 um unit, the rest with the 3.8 um
        unit, odd counts allowed), ratios of 9.0, 9.4, 9.6, 9.8, 10.0 and
@@ -260,7 +269,7 @@ changed the plan.
        cascodes of 10/4 um units (40/4 um for M5, M6 and M7) and
        yucca_mirror_core holds M1, M2 and M4 at 40/20 um, and the block
        uses the same sizes. The iq bench prints the least VSD less VDSAT of
-       the core's ten mirror and cascode devices. In the schematic run the
+       the core's ten mirror and cascode devices. In the AC run the
        row mirror_saturation reads 362 mV at sf, 3.0 V, -40 C and 359 mV at
        ss, 3.0 V, -40 C, the worst of fifteen points, against 50 mV. VCASC
        lies between 0.63 and 0.95 V.
@@ -321,7 +330,11 @@ requirements, the locked specification and the plan alone.
      - medium
      - Loop AC in every trial at ss, -40 C and ff, 125 C, bounded at 65
        degrees.
-     - Not yet run, listed in signoff/pending.
+     - The loop bench prints the margin with the unity-gain frequency and
+       the two input poles. With the drawn pair (two 50/20 um devices a
+       side) the AC run reads 73.9 to 79.4 deg at 76 to 157 kHz, with the
+       VY pole at 1.10 to 1.46 MHz and the VX pole at 2.30 to 2.88 MHz.
+       The study's bound is not built yet, listed in signoff/pending.
    * - L4
      - A guard ring or a route generated alone holds no device, and the
        sign-off command refuses LVS of such a schematic.
@@ -368,7 +381,7 @@ built. Each is fixed or held open as stated.
        the heads move with temperature. The same readings came from plain
        ngspice with the kit's full library and from ``signoff sim``.
      - Nothing in the repository may patch the kit. R2 / R3 is chosen to
-       hold the limit both ways: 9.6 reads 31.8 to 36.4 ppm/C as signed
+       hold the limit both ways: 9.6 reads 32.0 to 36.6 ppm/C as signed
        off and 17.4 to 20.5 ppm/C in a run of the same benches with a copy
        of the kit's resistor model, made outside the repository, that
        carries tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body's instance line
@@ -412,7 +425,7 @@ built. Each is fixed or held open as stated.
        differ by more than 1 ppm/C, when any point's VREF leaves 0.48 to
        0.72 V, or when the drop across R3 falls below half of VT ln 8. The
        iq bench prints a failing current and margin on the same checks.
-     - The schematic run at all five corners, and the fault pnp_array_1to1,
+     - The AC run at all five corners, and the fault pnp_array_1to1,
        whose 1:1 array leaves no drop across R3 and fails spec:tc_ppm.
    * - T5
      - The fault resistor_off_centroid moves one unit of the resistor with
@@ -422,3 +435,91 @@ built. Each is fixed or held open as stated.
      - The fault moves the unit by 100 nm.
      - The primitives run on the fault: 10.0 nm on yucca_res_core and 33.3
        nm on yucca_res_pair_1p41.
+
+8 Found while building the AC benches
+=====================================
+
+The cases below came up while the psrr, line, amp and loop benches were
+built, in the order given. The figures before each fix come from ``signoff
+sim`` runs of the benches as they were drafted, on the sizes of the cases
+before it (A1 on those of commit fdf3249), and those after it from the AC
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - At ss, 3.0 V, -40 C the amplifier's cascode diode MRC (1/20 um) ran
+       in strong inversion and put VCN at 2.80 V, 0.20 V below VDDA. MR
+       then sat near triode, so the tail read 1.114 times the reference
+       branch, and the NMOS cascode MCB stood 38 mV from triode. MPV
+       (1/20 um) set VCP only 0.13 V below the cascodes' own source-gate
+       voltage, so the loads MPA and MPB were 13 mV into triode. The
+       amplifier's gain was 68.4 dB, the loop gain at 1 Hz 65 dB, and the
+       supply rejection at 100 Hz 62.3 dB, 2.3 dB inside the limit.
+     - MRC is 5/2 um, so VCN sits one threshold above the sink diode, and
+       MPV is a stack of two 0.7/20 um segments, which lowers VCP by about
+       0.25 V.
+     - The rows amp_bias_ratio and psrr_100hz. In the AC run the ratios
+       stay within 3.85 % and the rejection at 100 Hz is 82.6 dB or more.
+   * - A2
+     - The tail and the reference branch follow the amplifier's own output,
+       and a change of output moves OA, the loads' gate, by the same share
+       when the loads run at the core mirror's current density. That inner
+       loop then has a gain of about one, set in sign by millivolts. At fs,
+       3.6 V, 125 C the loop gain read -1.7e6 at 10 mHz (phase -180 deg
+       down to 10 nHz), so the amplifier alone would latch, while the same
+       loop with the tail held at GATE's DC level read +87 dB at 0 deg. At
+       the other corners the inner loop raised the amplifier's gain to
+       about 130 dB (tt, 27 C).
+     - The loads MPA and MPB are four 5/20 um units each, half the current
+       density, so OA sits 94 to 137 mV above GATE and the inner loop gain
+       falls to about 0.62 at tt and fs, 3.6 V, -40 C (throw-away decks
+       with the tail held, not kept, read 99.2 dB held against 107.6 and
+       107.9 dB free).
+     - The loop module prints a margin of 0 unless T has a positive real
+       part at 10 mHz, so phase_margin fails such a loop. In the AC run
+       the loop gain at 10 mHz is 70.8 to 103.3 dB with positive sign at
+       all fifteen points, and the amplifier's gain 77.4 to 107.6 dB.
+   * - A3
+     - At ngspice's default reltol the points of the line sweep scatter by
+       about 0.1 mV (0.104 mV at 3.1 V, sf), which gave 0.029 %/V for a
+       line regulation of 8e-5 %/V.
+     - The line bench sets reltol = 1e-6 and vntol = 1e-9. The tc bench at
+       tt with the same options read 33.396 against 33.397 ppm/C, so it
+       keeps the defaults.
+     - line_regulation in the AC run: 8.3e-4 to 1.03e-3 %/V.
+   * - A4
+     - The break of the loop by a large inductor leaves the amplifier
+       output without the GATE load, whose gate capacitance sets the
+       dominant pole. At tt, 27 C such a break read 48.7 deg at 343 kHz
+       where the probe reads 76.7 deg at 111 kHz.
+     - The loop_lc bench loads the amplifier output with a replica core.
+     - tests/test_bandgap_benches.py: 76.73 deg at 111.3 kHz against the
+       probe's 76.74 deg at 111.2 kHz, held within 3 deg and 10 %.
+   * - A5
+     - The transfer from GATE to VX never falls 3 dB. It dips by 11 %
+       near 3 MHz and rises to 0.33 at 1 GHz, because GATE and VY couple
+       into VX through capacitance (tt, 27 C), so a -3 dB pole could not
+       be read.
+     - Both input poles are read where the transfer from GATE lags its
+       low-frequency phase by 45 degrees.
+     - tests/test_loop_margin.py holds one-pole transfers to their pole
+       within 1 % in both orders.
+   * - A6
+     - A first amp bench set the output level with a servo through the
+       amplifier's input. Under signoff's ngspice settings the operating
+       point at ss, 3.6 V, 125 C failed dynamic gmin stepping and landed
+       in the amplifier's zero-current state, which node sets did not
+       avoid.
+     - The amplifier under test takes copies of VY and VX and its output
+       is held at GATE by 1e15 H, so it starts biased. The gain is read at
+       10 mHz.
+     - tests/test_bandgap_benches.py runs each AC bench with the block
+       disabled and expects failing figures. A disabled block rejects the
+       supply by about 156 dB, so without the check psrr would pass.

@@ -6,7 +6,7 @@ import pytest
 
 from yucca.characterise import SweepError
 from yucca.characterise.__main__ import main
-from yucca.characterise.table import margin, parse_where, read_limits, rows
+from yucca.characterise.table import margin, parse_where, read_limits, rows, worst
 
 LIMITS = """
 [[spec]]
@@ -84,3 +84,31 @@ def test_row_without_limit_fails(tmp_path):
 def test_where_reads_corner_and_conditions():
     assert parse_where("fs") == ("fs", "27", "corner")
     assert parse_where("tt temp=27 vdd=3.3") == ("tt", "27", "3.3")
+
+
+REPEATED = """row,where,value,unit,netlist
+tc_ppm,ss,{first},ppm/C,schematic
+mirror_saturation,sf temp=-40,{low},mV,schematic
+tc_ppm,ss,{second},ppm/C,schematic
+mirror_saturation,sf temp=-40,{high},mV,schematic
+tc_ppm,tt,20,ppm/C,schematic
+"""
+
+
+@pytest.mark.parametrize("first, second", [(30, 45), (45, 30)])
+@pytest.mark.parametrize("low, high", [(60, 400), (400, 60)])
+def test_worst_keeps_least_margin_of_each_condition(tmp_path, limits, first, second, low, high):
+    text = REPEATED.format(first=first, second=second, low=low, high=high)
+    table = worst(rows(write(tmp_path, text), limits))
+    assert [(entry[0], entry[1], entry[4]) for entry in table] == [
+        ("tc_ppm", "ss", "45"), ("mirror_saturation", "sf", "60"), ("tc_ppm", "tt", "20")]
+
+
+def test_worst_from_the_command_line(tmp_path, capsys):
+    limits_path = tmp_path / "limits.toml"
+    limits_path.write_text(LIMITS)
+    values = write(tmp_path, REPEATED.format(first=30, second=45, low=60, high=400))
+    assert main(["table", str(values), str(limits_path), "--worst"]) == 0
+    assert capsys.readouterr().out.count("* - tc_ppm") == 2
+    assert main(["table", str(values), str(limits_path)]) == 0
+    assert capsys.readouterr().out.count("* - tc_ppm") == 3

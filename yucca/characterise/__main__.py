@@ -29,6 +29,8 @@ def main(argv=None):
     margins = commands.add_parser("table", help="figures of a sign-off run with their margins")
     margins.add_argument("values", help="spec/values.csv of a signoff run")
     margins.add_argument("configs", nargs="+", help="configuration files that hold the rows")
+    margins.add_argument("--worst", action="store_true",
+                         help="one line for each row and condition, the one of least margin")
     probe = commands.add_parser(
         "loop", help="phase margin, loop gain and input poles of the loop bench",
         description="Prints pm_deg, ugf_khz, loop_gain_db, crossings, pole_vx_mhz and pole_vy_mhz. "
@@ -51,7 +53,8 @@ def main(argv=None):
 
     if options.command == "table":
         try:
-            print(table.render(table.rows(options.values, table.read_limits(options.configs))), end="")
+            found = table.rows(options.values, table.read_limits(options.configs))
+            print(table.render(table.worst(found) if options.worst else found), end="")
         except SweepError as error:
             print(f"{PROGRAM}: {error}", file=sys.stderr)
             return 2

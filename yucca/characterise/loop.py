@@ -6,7 +6,7 @@ import cmath
 import math
 from typing import NamedTuple
 
-from .tc import SweepError
+from .tc import SweepError, data_lines
 
 VECTORS        = ["tv", "ti", "hx", "hy", "enabled"]
 COLUMNS        = 3 * len(VECTORS)
@@ -36,25 +36,16 @@ class Margin(NamedTuple):
 
 def read_probe(path):
     """The five complex vectors of the loop bench's wrdata file."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SweepError(f"{path}: cannot be read ({error})") from None
-
-    # blank lines are allowed only around the data
-    first = next((index for index, line in enumerate(lines) if line.strip()), len(lines))
-    last = max((index for index, line in enumerate(lines) if line.strip()), default=-1)
     frequencies, vectors = [], {name: [] for name in VECTORS}
-    for index in range(first, last + 1):
-        where = f"{path} line {index + 1}"
-        fields = lines[index].split()
+    for number, line in data_lines(path):
+        where = f"{path} line {number}"
+        fields = line.split()
         if len(fields) != COLUMNS:
             raise SweepError(f"{where}: {len(fields)} columns, {COLUMNS} expected")
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            raise SweepError(f"{where}: not a number in {lines[index].strip()!r}") from None
+            raise SweepError(f"{where}: not a number in {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise SweepError(f"{where}: a value is not finite")
 
@@ -66,8 +57,8 @@ def read_probe(path):
         if frequencies and frequency <= frequencies[-1]:
             raise SweepError(f"{where}: frequency {frequency:g} Hz does not rise")
         frequencies.append(frequency)
-        for number, name in enumerate(VECTORS):
-            vectors[name].append(complex(values[3 * number + 1], values[3 * number + 2]))
+        for position, name in enumerate(VECTORS):
+            vectors[name].append(complex(values[3 * position + 1], values[3 * position + 2]))
 
     if not frequencies:
         raise SweepError(f"{path}: the sweep is empty")

@@ -81,6 +81,16 @@ def rows(values_csv, limits):
     return table
 
 
+def worst(table):
+    """One line for each row and condition, the one of least margin, in first-seen order."""
+    kept = {}
+    for entry in table:
+        key = tuple(entry[:4])
+        if key not in kept or float(entry[6]) < float(kept[key][6]):
+            kept[key] = entry
+    return list(kept.values())
+
+
 def render(table):
     heading = ["Row", "Corner", "Temperature (C)", "VDDA (V)", "Figure", "Limit", "Margin",
                "Unit", "Netlist"]

@@ -83,8 +83,8 @@ def box_tc(temperatures, values, reference_temperature=27.0, reference=None):
     return (max(values) - min(values)) / (reference * span) * 1e6
 
 
-def read_sweep(path):
-    """Temperatures and values from a two-column ngspice wrdata file."""
+def data_lines(path):
+    """Line number and text of every line of a wrdata file, from its first to its last data line."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -94,9 +94,14 @@ def read_sweep(path):
     # blank lines are allowed only around the data
     first = next((index for index, line in enumerate(lines) if line.strip()), len(lines))
     last = max((index for index, line in enumerate(lines) if line.strip()), default=-1)
+    return [(index + 1, lines[index]) for index in range(first, last + 1)]
+
+
+def read_sweep(path):
+    """Temperatures and values from a two-column ngspice wrdata file."""
     temperatures, values = [], []
-    for index in range(first, last + 1):
-        fields = lines[index].split()
+    for number, line in data_lines(path):
+        fields = line.split()
         try:
             if len(fields) != 2:
                 raise ValueError
@@ -104,8 +109,8 @@ def read_sweep(path):
             if not (math.isfinite(temperature) and math.isfinite(value)):
                 raise ValueError
         except ValueError:
-            raise SweepError(f"{path} line {index + 1}: not two finite numbers: "
-                             f"{lines[index].strip()!r}") from None
+            raise SweepError(f"{path} line {number}: not two finite numbers: "
+                             f"{line.strip()!r}") from None
         temperatures.append(temperature)
         values.append(value)
     if not temperatures:

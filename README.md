@@ -21,9 +21,10 @@ MOS rows, matched pairs and current mirrors of g5v0d10v5 devices, MIM
 capacitor arrays, and via stacks and wires from li to met4, each catalogued at
 the block's size and at one more. Its datasheet is doc/primitives.rst. The
 four cells of the block have schematics, rendered from one sizing file
-(design/sizing.toml) through Jinja2 templates, and the tc and iq benches hold
-them at the five corners (doc/schematic.rst). The block has no layout yet,
-and every part still missing is listed in signoff/pending.
+(design/sizing.toml) through Jinja2 templates, and the tc, iq, psrr, line,
+amp and loop benches hold them at the five corners (doc/schematic.rst). The
+block has no layout yet, and every part still missing is listed in
+signoff/pending.
 
 ## 2. Tools
 
@@ -37,7 +38,7 @@ name the folder that holds the sky130A kit.
 | KLayout   | DRC, and the klayout.db layout checks (the Python module is installed into the venv) |
 | ngspice   | the benches |
 | signoff   | the sign-off command |
-| Python 3.11 or later, with venv | the primitives, the netlist renderer (Jinja2, pinned in pyproject.toml), the build and the tests |
+| Python 3.11 or later, with venv | the primitives, the netlist renderer (Jinja2, pinned in pyproject.toml), the loop figures and Bode plot (matplotlib, pinned), the build and the tests |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -53,8 +54,9 @@ Both commands do all of the set-up on a fresh machine, including the venv in
 | `make signoff` | builds every layout and netlist from source and runs `signoff run` on every configuration in signoff/ |
 | `make test`    | runs pytest, the layout checks of yucca/checks and the same sign-off, faults included |
 
-Other targets are `make layouts`, `make netlists`, `make checks` and
-`make pending`. .ci/run installs the system packages it needs, runs
+Other targets are `make layouts`, `make netlists`, `make checks`,
+`make pending` and `make bode`, which redraws the loop's Bode plot of
+doc/schematic.rst. .ci/run installs the system packages it needs, runs
 `make test` and prints signoff/pending.
 
 ## 4. Repository
@@ -83,8 +85,9 @@ block by `signoff run signoff/bandgap.toml`. In the run of `make test` of
 PASS.
 
 The block ends at SIGNOFF OPEN. Its schematic items of tc_ppm,
-supply_current and the own row mirror_saturation pass at all five corners,
-and the fault pnp_array_1to1 is caught by spec:tc_ppm. Every extracted item
+supply_current, psrr_100hz, phase_margin and the own rows mirror_saturation
+and amp_bias_ratio pass at all five corners and every temperature of their
+rows, and the fault pnp_array_1to1 is caught by spec:tc_ppm. Every extracted item
 waits for the layout, and the rows whose benches are not built yet stay
 open. The kit's xhigh_po body loses its temperature coefficient in
 ngspice-45 here, so the signed-off TC is that of flat resistor bodies, which
