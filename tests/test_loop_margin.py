@@ -228,7 +228,8 @@ def test_ideal_loop_in_ngspice(tmp_path, capsys):
     # p2 = 1 MHz. As f_c >> p1, u = f / p2 solves u^2 (1 + u^2) = (T0 p1 / p2)^2 = 1:
     #   u^2 = (sqrt(5) - 1) / 2 = 0.618034, u = 0.786151, f_c = 786.15 kHz
     #   PM = 180 - atan(7861.5) - atan(0.786151) = 180 - 89.993 - 38.173 = 51.835 deg
-    # GATE to VX is 1000 / (1 + jf / p1): -3 dB at 100 Hz, and GATE to VY within 0.01 % of it.
+    # GATE to VX is 1000 / (1 + jf / p1), 45 degrees of lag at 100 Hz, and GATE to VY
+    # lags 45 degrees within 0.01 % of it.
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     deck = write_ideal_deck(tmp_path)
