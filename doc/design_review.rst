@@ -157,9 +157,12 @@ the test or run that covers each.
        loading each take about 18 minutes on 2 cores before any analysis.
      - low
      - One mc run gives all three temperatures. CI time is kept per landing.
-     - The CI time of each landing is measured on 8 cores and pinned to 2.
-       The block's benches are not built yet, so the time that this finding
-       is about has not been measured.
+     - The CI time of each landing is measured on 8 cores and pinned to 2
+       (README, Section 6). With the tc, iq, psrr, line, amp and loop
+       benches .ci/run took 482 s on 8 cores and 1163 s pinned to 2, of
+       which the block's sign-off run took 271 s and 856 s. The mc and
+       startup benches, which this finding is mostly about, are not built
+       yet.
 
 3 Cases from the second reading
 ===============================

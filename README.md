@@ -114,3 +114,4 @@ of them with taskset.
 | 2026-12-25 | primitive library, issue 2           | 15 s    | 16 s    | primitives 5 s / 7 s        |
 | 2026-12-25 | MOS, MIM and route primitives, layout checks and their faults | 48 s | 104 s | primitives 28 s / 81 s |
 | 2026-12-25 | block schematics from the sizing file, tc and iq benches, issue 7 | 283 s | 588 s | primitives 38 s / 94 s, block 171 s / 420 s |
+| 2026-12-25 | psrr, line, amp and loop benches, amplifier resized, issue 8 | 482 s | 1163 s | primitives 46 s / 101 s, block 271 s / 856 s |
