@@ -466,8 +466,9 @@ run.
        amplifier's gain was 68.4 dB, the loop gain at 1 Hz 65 dB, and the
        supply rejection at 100 Hz 62.3 dB, 2.3 dB inside the limit.
      - MRC is 5/2 um, so VCN sits one threshold above the sink diode, and
-       MPV is a stack of two 0.7/20 um segments, which lowers VCP by about
-       0.25 V.
+       MPV is a stack of two 0.7/20 um segments. At ss, 3.0 V, -40 C VCP
+       falls from 1.42 to 1.01 V (``signoff sim`` of the amp bench at
+       commit 9ffd2b5).
      - The rows amp_bias_ratio and psrr_100hz. In the AC run the ratios
        stay within 3.85 % and the rejection at 100 Hz is 82.6 dB or more.
    * - A2

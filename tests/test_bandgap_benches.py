@@ -38,9 +38,10 @@ def simulate(bench, corner, netlists, out):
 
 
 def figure(run, name):
-    found = re.findall(rf"^{name} = (\S+)$", (run / "run.log").read_text(), re.MULTILINE)
-    assert len(found) == 1, f"{name}: {len(found)} lines in {run / 'run.log'}"
-    return float(found[0])
+    """The one value printed under a name."""
+    found = figures(run, name)
+    assert len(found) == 1, f"{name}: {len(found)} lines in {run}"
+    return found[0]
 
 
 def test_box_method_matches_tc_bench(netlists, tmp_path):
