@@ -18,7 +18,7 @@ STAMP       := $(VENV)/.installed
 
 CONFIGS := signoff/primitives.toml signoff/bandgap.toml
 
-.PHONY: all setup layouts netlists checks pytest signoff test pending bode clean
+.PHONY: all setup layouts netlists checks pytest signoff test pending bode mc500 clean
 
 all: signoff
 
@@ -86,6 +86,22 @@ bode: netlists
 	signoff sim signoff/bandgap.toml loop --corner ss --at temp=-40 --schematic --out $(BODE_RUN) -j 1
 	$(PYTHON) -m yucca.characterise bode $(BODE_RUN)/spec/loop/ss_temp_*/loop_probe.txt \
 	    --out doc/figures/loop_bode_ss_m40c.png --title "Loop gain, ss, 3.0 V, -40 C (schematic)"
+
+# 500 mismatch samples at tt and ss, against the prediction of the sens
+# bench at the same corners; rewrites the mc500 section of doc/schematic.rst
+MC500_RUN := build/mc500
+JOBS      ?= $(shell nproc)
+
+mc500: netlists
+	rm -rf $(MC500_RUN)
+	for corner in tt ss; do \
+	    signoff sim signoff/bandgap.toml mc --corner $$corner --samples 500 --schematic \
+	        --out $(MC500_RUN)/mc_$$corner -j $(JOBS) || exit 1; \
+	    signoff sim signoff/bandgap.toml sens --corner $$corner --at temp=-40,27,125 --schematic \
+	        --out $(MC500_RUN)/sens_$$corner -j $(JOBS) || exit 1; \
+	done
+	$(PYTHON) -m yucca.characterise mc500 $(MC500_RUN) --samples 500 --doc doc/schematic.rst \
+	    --commit "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
 
 clean:
 	rm -rf build

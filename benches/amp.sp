@@ -46,12 +46,12 @@ if drop < floor
 end
 
 * currents of the amplifier under test and of one core branch
-let m2 = abs(@m.xcore.xmirror.xm2_1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xcore.xmirror.xm2_2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xcore.xmirror.xm2_3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xcore.xmirror.xm2_4.msky130_fd_pr__pfet_g5v0d10v5[id])
-let mtail = abs(@m.xamp.xmirror.xmtail_1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xamp.xmirror.xmtail_2.msky130_fd_pr__pfet_g5v0d10v5[id])
-let mr = abs(@m.xamp.xmirror.xmr_1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xamp.xmirror.xmr_2.msky130_fd_pr__pfet_g5v0d10v5[id])
-let mna = abs(@m.xamp.xsink.xmna_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_4.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_5.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_6.msky130_fd_pr__nfet_g5v0d10v5[id])
-let mnb = abs(@m.xamp.xsink.xmnb_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_4.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_5.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_6.msky130_fd_pr__nfet_g5v0d10v5[id])
-let mrn = abs(@m.xamp.xsink.xmrn_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmrn_2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmrn_3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmrn_4.msky130_fd_pr__nfet_g5v0d10v5[id])
+let m2 = abs(@m.xcore.xmirror.xm2_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xcore.xmirror.xm2_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xcore.xmirror.xm2_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xcore.xmirror.xm2_4_1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let mtail = abs(@m.xamp.xmirror.xmtail_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xamp.xmirror.xmtail_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xamp.xmirror.xmtail_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xamp.xmirror.xmtail_4_1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let mr = abs(@m.xamp.xmirror.xmr_1_1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let mna = abs(@m.xamp.xsink.xmna_1_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_2_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_3_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_4_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_5_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_6_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_7_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmna_8_1.msky130_fd_pr__nfet_g5v0d10v5[id])
+let mnb = abs(@m.xamp.xsink.xmnb_1_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_2_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_3_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_4_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_5_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_6_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_7_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmnb_8_1.msky130_fd_pr__nfet_g5v0d10v5[id])
+let mrn = abs(@m.xamp.xsink.xmrn_1_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xsink.xmrn_2_1.msky130_fd_pr__nfet_g5v0d10v5[id])
 let mca = abs(@m.xamp.xncasc.xmca_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xncasc.xmca_2.msky130_fd_pr__nfet_g5v0d10v5[id])
 let mcb = abs(@m.xamp.xncasc.xmcb_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xncasc.xmcb_2.msky130_fd_pr__nfet_g5v0d10v5[id])
 
@@ -72,16 +72,17 @@ print sink_b_ua
 print branch_a_ua
 print branch_b_ua
 
-* Each ratio against its design value from the unit counts: tail and
-* reference branch a quarter of M2, sinks 6 against the 4 reference diodes,
-* each folding branch a sink less half the tail. The row judges every line.
+* Each ratio against its design value from the unit sizes: the tail half
+* of M2 and the reference branch an eighth, sinks 8 units against the 2
+* reference diodes, each folding branch a sink less half the tail, so twice
+* the reference. The row judges every line.
 let ratio = vector(6)
-let ratio[0] = mtail / m2 / 0.25
-let ratio[1] = mr / m2 / 0.25
-let ratio[2] = mna / mrn / 1.5
-let ratio[3] = mnb / mrn / 1.5
-let ratio[4] = mca / mrn
-let ratio[5] = mcb / mrn
+let ratio[0] = mtail / m2 / 0.5
+let ratio[1] = mr / m2 / 0.125
+let ratio[2] = mna / mrn / 4
+let ratio[3] = mnb / mrn / 4
+let ratio[4] = mca / mrn / 2
+let ratio[5] = mcb / mrn / 2
 let error = abs(ratio - 1) * 100
 if enabled = 0
   let error = error * 0 + 1000

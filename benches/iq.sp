@@ -3,7 +3,9 @@
 
 * Enabled block at its operating point, IBIAS sourcing into 1.0 V. The
 * margin is VSD less VDSAT of one unit of every mirror device and cascode
-* of the core, the least of them in mV.
+* of the core, the least of them in mV. A mirror unit is a stack of two
+* segments, and the stack saturates when its drain-side segment does, so
+* that segment stands for the unit.
 
 VDDA vdda 0 {vdd}
 VCCD vccd 0 {vccd}
@@ -24,11 +26,11 @@ let ibias_ua = i(VIB) * 1e6
 
 * mirror and cascode units
 let margin = vector(10)
-let margin[0] = abs(@m.xdut.xcore.xmirror.xm1_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmirror.xm1_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let margin[1] = abs(@m.xdut.xcore.xmirror.xm2_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmirror.xm2_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let margin[2] = abs(@m.xdut.xcore.xmirror.xm4_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmirror.xm4_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let margin[3] = abs(@m.xdut.xcore.xmirror.xmb_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmirror.xmb_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let margin[4] = abs(@m.xdut.xcore.xmirror.xmt_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmirror.xmt_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin[0] = abs(@m.xdut.xcore.xmirror.xm1_1_2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmirror.xm1_1_2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin[1] = abs(@m.xdut.xcore.xmirror.xm2_1_2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmirror.xm2_1_2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin[2] = abs(@m.xdut.xcore.xmirror.xm4_1_2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmirror.xm4_1_2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin[3] = abs(@m.xdut.xcore.xmirror.xmb_1_2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmirror.xmb_1_2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin[4] = abs(@m.xdut.xcore.xmirror.xmt_1_2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmirror.xmt_1_2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let margin[5] = abs(@m.xdut.xcore.xcascode.xm5_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xcascode.xm5_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let margin[6] = abs(@m.xdut.xcore.xcascode.xm6_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xcascode.xm6_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let margin[7] = abs(@m.xdut.xcore.xcascode.xm7_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xcascode.xm7_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])

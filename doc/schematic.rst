@@ -11,21 +11,26 @@ Yucca Bandgap Schematic
 
 The four cells are rendered by ``make netlists`` from design/sizing.toml
 through the Jinja2 templates of design/templates into build/netlist. The
-core mirror (M1, M2 and M4 of four 10/20 um units, the IBIAS copy of two and
-the totem-pole feed of one) drives VX, VY and VREF through 10/4 um cascodes
-whose gate VCASC is the drop of the diode-connected M8 below the diode M3.
-Q1 and the eight units of Q2 sit in the 1:8 PNP array. R1, R2, R3 and R4 are
-96, 96, 10 and 48 units of one 2.85 x 3.8 um xhigh_po unit, so R2 / R3 is
-9.6. The start-up pulls GATE down through a 1/20 um NMOS until VX - VQ2,
-which is the drop across R3 in the loop, passes the offset of a 2:1 PMOS
-pair.
+core mirror (M1, M2 and M4 of four 10/40 um units, each a stack of two 20 um
+segments, the IBIAS copy of two and the totem-pole feed of one) drives VX,
+VY and VREF through 10/4 um cascodes whose gate VCASC is the drop of the
+diode-connected M8 below the diode M3. Q1 and the eight units of Q2 sit in
+the 1:8 PNP array. R1, R2, R3 and R4 are 96, 96, 10 and 48 units of one
+2.85 x 3.8 um xhigh_po unit, so R2 / R3 is 9.6. The start-up pulls GATE down
+through a 1/20 um NMOS until VX - VQ2, which is the drop across R3 in the
+loop, passes the offset of a 2:1 PMOS pair.
 
-The error amplifier is a PMOS-input folded cascode. Its tail (MTAIL) and
-reference branch (MR) are 10/20 um copies of the core current taken from
-GATE, a quarter of M2 each. The reference branch runs through the cascode
-diode MRC (5/2 um) into the sink diode MRN, which biases sinks of 1.5 times
-its current, so each folding branch carries the reference current. The PMOS
-loads (two 20/20 um devices) run at half the current density of the core
+The error amplifier is a PMOS-input folded cascode. Its tail (MTAIL, four
+5/40 um units) and reference branch (MR, one unit) are copies of the core
+current taken from GATE, half and an eighth of M2. The input pair has
+sixteen 14/9 um units a side in a cross-quad. The reference branch runs
+through the cascode diode MRC (5/2 um) into the sink diode MRN (two units
+of 3.5/60 um), which biases sinks of eight units a side, so each sink
+carries four times the reference current and each folding branch twice.
+The sinks and the PMOS loads (MPA and MPB, four 5/40 um units a side) run at
+a W/L near 0.5, and the pair at 25, so a sink or load refers much less of
+its threshold spread to the input than at the sizes of commit c170251
+(Section 5.4). The loads run at half the current density of the core
 mirror, and 2 pF of compensation ties GATE to VDDA.
 
 The main quantities of the schematic at tt, 3.3 V and 27 C are listed below.
@@ -1259,7 +1264,65 @@ because their drains sit more than a volt below VDDA where M2 sits in its
 cascode. tests/test_bandgap_benches.py recomputes the six errors from the
 currents that the bench prints, at tt.
 
-5 Not run
+5 Mismatch
+==========
+
+5.5 500 samples
+---------------
+
+.. mc500 begin
+
+Written by ``make mc500`` on 2026-12-25 at commit c170251 with uncommitted changes. It ran ``signoff sim signoff/bandgap.toml mc --corner CORNER --samples 500 --schematic`` at tt and ss, and the sens bench at -40, 27 and 125 C at the same corners for the prediction of Section 5.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Measured sigma/mean (%)
+     - Predicted (%)
+     - Measured over predicted
+     - Amplifier offset, predicted (mV)
+   * - tt
+     - -40
+     - 0.584
+     - 0.595
+     - 0.983
+     - 0.459
+   * - tt
+     - 27
+     - 0.574
+     - 0.587
+     - 0.978
+     - 0.458
+   * - tt
+     - 125
+     - 0.597
+     - 0.601
+     - 0.993
+     - 0.463
+   * - ss
+     - -40
+     - 0.596
+     - 0.607
+     - 0.982
+     - 0.465
+   * - ss
+     - 27
+     - 0.585
+     - 0.598
+     - 0.978
+     - 0.465
+   * - ss
+     - 125
+     - 0.607
+     - 0.611
+     - 0.992
+     - 0.471
+
+.. mc500 end
+
+6 Not run
 =========
 
 The mc, startup and shifter benches are not built, so their rows stand in

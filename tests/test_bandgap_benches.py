@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
+import os
 import re
 import shutil
 import subprocess
@@ -12,6 +14,7 @@ from pathlib import Path
 import pytest
 
 from yucca.characterise import box_tc, read_sweep
+from yucca.characterise.mismatch import read_kit
 from yucca.render import render_all, write_netlists
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,19 +137,37 @@ def test_disabled_block_fails_its_rows(bench, edits, expected, netlists, tmp_pat
         assert all(found == value for found in figures(run, name)), name
 
 
+def design_ratio(devices, name, against):
+    """Current ratio of two devices of one kind from their sizes."""
+    def strength(entry):
+        return entry["units"] * entry["w"] / (entry["l"] * entry["stack"])
+    return strength(devices[name]) / strength(devices[against])
+
+
 def test_amp_bias_ratios_recomputed(netlists, tmp_path):
-    # The deck's ratio errors against the currents it prints: tail and
-    # reference branch a quarter of M2, sinks 1.5 times the diode current,
-    # folding branches equal to it.
+    # The deck's ratio errors against the currents it prints and the design
+    # ratios of the sizing file: tail and reference branch against M2, sinks
+    # against the diode MRN, and each folding branch a sink less half the
+    # tail, in units of the reference current.
+    with open(ROOT / "design/sizing.toml", "rb") as handle:
+        sizing = tomllib.load(handle)
+    core = sizing["yucca_bgr_core"]["devices"]
+    amp = sizing["yucca_error_amp"]["devices"]
+    tail = design_ratio({**amp, "M2": core["M2"]}, "MTAIL", "M2")
+    reference = design_ratio({**amp, "M2": core["M2"]}, "MR", "M2")
+    sink = design_ratio(amp, "MNA", "MRN")
+    branch = sink - tail / reference / 2
+    assert (tail, reference, sink, branch) == (0.5, 0.125, 4, 2)
+
     run = simulate_config(CONFIG, "amp", tmp_path / "amp", netlists)
     current = {name: figure(run, f"{name}_ua") for name in
                ("core", "tail", "ref", "diode", "sink_a", "sink_b", "branch_a", "branch_b")}
-    ratios = [current["tail"] / current["core"] / 0.25,
-              current["ref"] / current["core"] / 0.25,
-              current["sink_a"] / current["diode"] / 1.5,
-              current["sink_b"] / current["diode"] / 1.5,
-              current["branch_a"] / current["diode"],
-              current["branch_b"] / current["diode"]]
+    ratios = [current["tail"] / current["core"] / tail,
+              current["ref"] / current["core"] / reference,
+              current["sink_a"] / current["diode"] / sink,
+              current["sink_b"] / current["diode"] / sink,
+              current["branch_a"] / current["diode"] / branch,
+              current["branch_b"] / current["diode"] / branch]
     expected = [abs(ratio - 1) * 100 for ratio in ratios]
     assert figures(run, "bias_ratio_err_pct") == pytest.approx(expected, abs=0.01)
     assert current["branch_a"] == pytest.approx(current["sink_a"] - current["tail"] / 2, rel=1e-3)
@@ -161,3 +182,119 @@ def test_loop_probe_matches_inductor_break(netlists, tmp_path):
     broken = simulate_config(CONFIG, "loop_lc", tmp_path / "loop_lc", netlists)
     assert figures(probe, "pm_deg")[0] == pytest.approx(figures(broken, "pm_lc_deg")[0], abs=3)
     assert figures(probe, "ugf_khz")[0] == pytest.approx(figures(broken, "ugf_lc_khz")[0], rel=0.1)
+
+
+def deck_lists(deck):
+    """The ( ... ) word lists that a deck sets, by variable name."""
+    text = (ROOT / deck).read_text()
+    return {name: words.split() for name, words in re.findall(r"^set (\w+)\s*=\s*\(([^)]*)\)", text, re.MULTILINE)}
+
+
+def test_sens_groups_follow_the_sizing_file():
+    # The deck moves every unit and segment of each group it names, so its
+    # tables must agree with design/sizing.toml.
+    with open(ROOT / "design/sizing.toml", "rb") as handle:
+        sizing = tomllib.load(handle)
+    lists = deck_lists("benches/sens.sp")
+    cells = {"core": "yucca_bgr_core", "amp": "yucca_error_amp"}
+    assert len({len(lists[key]) for key in ("names", "paths", "models", "units", "stacks")}) == 1
+    for name, path, model, units, stacks in zip(*(lists[key] for key in
+                                                  ("names", "paths", "models", "units", "stacks"))):
+        prefix, device = name.split("_", 1)
+        entry = sizing[cells[prefix]]["devices"][device.upper()]
+        assert path.split(".")[0] == f"x{prefix}" and path.endswith(f".x{device}"), name
+        assert (model, int(units), int(stacks)) == (entry["kind"], entry["units"], entry["stack"]), name
+    resistors = sizing["yucca_bgr_core"]["resistors"]
+    assert [name.upper() for name in lists["strings"]] == [key for key in resistors if key.startswith("R")]
+    assert len(lists["q1"]) == 1 and len(lists["q2"]) == sizing["yucca_bgr_core"]["pnp"]["n"]
+
+
+def test_sens_bench_against_offset_bench(netlists, tmp_path):
+    # The bench's forced offset is the offset bench's run, every group is put
+    # back at the end, and a common change of every resistor string leaves
+    # VREF, a ratio of resistors, nearly where it was.
+    sens = simulate("sens", "tt", netlists, tmp_path / "sens")
+    offset = simulate("offset", "tt", netlists, tmp_path / "offset")
+    assert figure(sens, "offset_pct_per_mv") == pytest.approx(figure(offset, "vref_shift_pct_per_mv"), abs=1e-4)
+    assert abs(figure(sens, "restored_pct")) < 1e-5
+    strings = sum(figure(sens, f"sens_core_r{index}") for index in range(1, 5))
+    assert abs(strings) < 0.05
+    assert figure(sens, "sens_amp_ma_1") == pytest.approx(-figure(sens, "sens_amp_mb_1"), rel=0.02)
+
+
+def sample_sigma(run_folder, name):
+    values = []
+    for run in sorted(run_folder.iterdir()):
+        values += figures(run, name)
+    assert len(values) == 40, f"{name}: {len(values)} samples"
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)), mean
+
+
+def test_unit_spread_against_kit_constants(tmp_path):
+    # The constants that the prediction reads from the kit, against the
+    # spread of 40 lone units. A 40-sample sigma scatters by about 11 %. The
+    # PNP's BF spread, which the prediction leaves out, lifts its VBE spread
+    # by about a quarter.
+    command = ["signoff", "sim", CONFIG, "mc_units", "--corner", "tt", "--schematic", "--samples", "40",
+               "--out", str(tmp_path), "-j", "2"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    runs = tmp_path / "spec" / "mc_units"
+    kit = read_kit(Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A"))
+
+    expected = {"delvto_p_mv": kit["pfet"] * 1e3 / math.sqrt(10 * 20),
+                "delvto_n_mv": kit["nfet"] * 1e3 / math.sqrt(3.5 * 20)}
+    for name, sigma in expected.items():
+        assert 0.7 < sample_sigma(runs, name)[0] / sigma < 1.4, name
+    spread, ohms = sample_sigma(runs, "r_unit_ohm")
+    head = figures(sorted(runs.iterdir())[0], "head_ohm")[0]
+    body = (ohms - 2 * head) * kit["body"] / math.sqrt(2.85 * 3.8)
+    unit = math.hypot(body, math.sqrt(2) * head * kit["head"] / math.sqrt(2.85))
+    assert 0.7 < spread / unit < 1.4
+    thermal = 8.617333e-5 * 300.15 * 1e3
+    assert 0.8 < sample_sigma(runs, "vbe_mv")[0] / (thermal * kit["pnp_is"]) < 1.6
+
+
+def nominal(config, bench, out, netlists=None):
+    """One run of a bench without mismatch at tt; its run folder."""
+    command = ["signoff", "sim", str(config), bench, "--corner", "tt", "--schematic", "--samples", "0",
+               "--out", str(out), "-j", "1"]
+    if netlists is not None:
+        command += ["-D", f"netlists={netlists}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return out / "spec" / bench / "tt"
+
+
+def test_mc_conducting_state_at_its_limits(netlists, tmp_path):
+    # Each bound of the conducting state moved just past the figure of the
+    # nominal run, and just short of it: the three VREF points against the
+    # window, and the least drop across R3 against its floor of VT ln 8.
+    run = nominal(CONFIG, "mc", tmp_path / "nominal", netlists)
+    assert figure(run, "conducting") == 1 and figure(run, "resolved_points") == 0
+    vrefs = [figure(run, name) for name in ("vref_m40c", "vref_27c", "vref_125c")]
+    drops = [figure(run, f"r3_drop_{name}_mv") for name in ("m40c", "27c", "125c")]
+    thermal = [8.617333e-5 * (celsius + 273.15) * math.log(8) * 1e3 for celsius in (-40, 27, 125)]
+    least = min(drop / volts for drop, volts in zip(drops, thermal))
+    cases = [("if vref_set[index] < 0.48", f"if vref_set[index] < {min(vrefs) + 1e-4:.5f}", 0),
+             ("if vref_set[index] < 0.48", f"if vref_set[index] < {min(vrefs) - 1e-4:.5f}", 1),
+             ("if vref_set[index] > 0.72", f"if vref_set[index] > {max(vrefs) - 1e-4:.5f}", 0),
+             ("if vref_set[index] > 0.72", f"if vref_set[index] > {max(vrefs) + 1e-4:.5f}", 1),
+             ("let floor = 0.5 *", f"let floor = {least + 1e-3:.4f} *", 0),
+             ("let floor = 0.5 *", f"let floor = {least - 1e-3:.4f} *", 1)]
+    for number, (old, new, expected) in enumerate(cases):
+        config = variant("mc", [(old, new)], netlists, tmp_path / f"variant{number}")
+        moved = nominal(config, "mc", tmp_path / f"out{number}")
+        assert figure(moved, "conducting") == expected, new
+        # a point outside is solved once more and keeps its VREF
+        assert (figure(moved, "resolved_points") > 0) == (expected == 0), new
+        assert figure(moved, "vref_27c") == pytest.approx(vrefs[1], abs=1e-6)
+
+
+def test_mc_disabled_block_is_not_conducting(netlists, tmp_path):
+    config = variant("mc", WHOLE_BLOCK_OFF, netlists, tmp_path / "variant")
+    run = nominal(config, "mc", tmp_path / "out")
+    assert figure(run, "conducting") == 0
+    assert figure(run, "resolved_points") == 3
+    assert abs(figure(run, "vref_27c")) < 0.05

@@ -84,6 +84,54 @@ def test_row_without_limit_fails(tmp_path):
 def test_where_reads_corner_and_conditions():
     assert parse_where("fs") == ("fs", "27", "corner")
     assert parse_where("tt temp=27 vdd=3.3") == ("tt", "27", "3.3")
+    assert parse_where("ss sample 12") == ("ss", "27", "corner")
+
+
+@pytest.mark.parametrize("where", ["tt sample", "tt sample 0", "tt sample x", "tt sample -1"])
+def test_garbled_sample_numbers_fail(where):
+    with pytest.raises(SweepError):
+        parse_where(where)
+
+
+SAMPLES = """row,where,value,unit,netlist
+mc_conducting,tt sample 1,{first},,schematic
+mc_conducting,tt sample 2,{second},,schematic
+"""
+
+
+@pytest.mark.parametrize("first, second", [(1, 0), (0, 1)])
+def test_worst_sample_in_both_orders(tmp_path, first, second):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "mc_conducting"\nmin = 1\n')
+    table = worst(rows(write(tmp_path, SAMPLES.format(first=first, second=second)), read_limits([path])))
+    assert [(entry[1], entry[4], entry[6]) for entry in table] == [("tt", "0", "-1")]
+
+
+MISMATCH = """row,where,value,unit,netlist
+mc_sigma_27c,"fs, sigma/mean of 40 samples",{value},,schematic
+"""
+
+
+def test_mismatch_rows_keep_their_statistic(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "mc_sigma_27c"\nmax = 0.01\n')
+    limits = read_limits([path])
+    inside = rows(write(tmp_path, MISMATCH.format(value=0.0099)), limits)
+    assert inside[0][1:4] == ["fs", "-", "corner"]
+    assert inside[0][7] == "sigma/mean of 40 samples"
+    assert inside[0][6] == "0.0001"
+    past = rows(write(tmp_path, MISMATCH.format(value=0.0101)), limits)
+    assert past[0][6] == "-0.0001"
+
+
+@pytest.mark.parametrize("where", ["fs, sigma of samples", "fs, sigma/mean of 0 samples",
+                                   "fs,", "fs, median of 40 samples"])
+def test_garbled_statistics_fail(tmp_path, where):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "mc_sigma_27c"\nmax = 0.01\n')
+    text = MISMATCH.format(value=0.005).replace("fs, sigma/mean of 40 samples", where)
+    with pytest.raises(SweepError):
+        rows(write(tmp_path, text), read_limits([path]))
 
 
 REPEATED = """row,where,value,unit,netlist

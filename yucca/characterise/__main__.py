@@ -4,9 +4,13 @@
 
 import argparse
 import math
+import os
 import sys
+import textwrap
+from datetime import date
+from pathlib import Path
 
-from . import loop, table
+from . import loop, mismatch, table
 from .tc import SweepError, box_tc, read_sweep
 
 PROGRAM = "python -m yucca.characterise"
@@ -44,8 +48,32 @@ def main(argv=None):
     bode.add_argument("file", help="loop_probe.txt of the loop bench")
     bode.add_argument("--out", required=True, metavar="PNG")
     bode.add_argument("--title")
+    spread = commands.add_parser(
+        "mismatch", help="sigma(VREF)/VREF predicted from the sens bench",
+        description="Combines the sensitivities that the sens bench prints with the matching constants "
+                    "of the kit's combined model set and the sizes of the sizing file, and prints the "
+                    "share of every group, predicted_sigma_pct and amp_offset_mv.")
+    spread.add_argument("file", help="run.log of the sens bench")
+    spread.add_argument("--sizing", default="design/sizing.toml")
+    spread.add_argument("--kit", help="the kit's folder (default $PDK_ROOT/$PDK)")
+    monte = commands.add_parser(
+        "mc500", help="sigma of a long Monte Carlo against the prediction",
+        description="Reads the mc runs and the sens runs that make mc500 leaves in FOLDER, prints the "
+                    "measured and predicted sigma/mean of every corner and temperature, and with --doc "
+                    "writes them between the mc500 markers of the document.")
+    monte.add_argument("folder", help="output folder of make mc500")
+    monte.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    monte.add_argument("--samples", type=int, default=500)
+    monte.add_argument("--doc", help="document whose mc500 section is written")
+    monte.add_argument("--commit", default="an unnamed commit", help="what the run was made at")
+    monte.add_argument("--sizing", default="design/sizing.toml")
+    monte.add_argument("--kit", help="the kit's folder (default $PDK_ROOT/$PDK)")
     options = parser.parse_args(argv)
 
+    if options.command == "mc500":
+        return monte_carlo(options)
+    if options.command == "mismatch":
+        return mismatch_figures(options.file, options.sizing, options.kit)
     if options.command == "loop":
         return loop_figures(options.file)
     if options.command == "bode":
@@ -108,6 +136,63 @@ def loop_figures(path):
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")
     return status
+
+
+def kit_folder(kit):
+    if kit is not None:
+        return kit
+    if not os.environ.get("PDK_ROOT"):
+        raise SweepError("PDK_ROOT is not set and no --kit was given")
+    return os.path.join(os.environ["PDK_ROOT"], os.environ.get("PDK", "sky130A"))
+
+
+def mismatch_figures(path, sizing_path, kit):
+    from ..render import SizingError, load_sizing
+
+    try:
+        found = mismatch.predict(load_sizing(sizing_path), mismatch.read_figures(path),
+                                 mismatch.read_kit(kit_folder(kit)))
+    except (SweepError, SizingError) as error:
+        print(f"{PROGRAM}: {error}", file=sys.stderr)
+        return 2
+    print(mismatch.render(found), end="")
+    if found.left_out:
+        print(f"{PROGRAM}: not moved by the bench: {', '.join(found.left_out)}", file=sys.stderr)
+    print(f"predicted_sigma_pct = {found.total():.6g}")
+    print(f"amp_offset_mv = {found.amp_offset_mv:.6g}")
+    return 0
+
+
+def monte_carlo(options):
+    from ..render import SizingError, load_sizing
+
+    folder = Path(options.folder)
+    entries = []
+    try:
+        if options.samples < 2:
+            raise SweepError(f"--samples {options.samples} gives no sigma")
+        sizing = load_sizing(options.sizing)
+        kit = mismatch.read_kit(kit_folder(options.kit))
+        for corner in options.corners:
+            sigmas = mismatch.read_sigmas(folder / f"mc_{corner}" / "spec" / "values.csv",
+                                          corner, options.samples)
+            for row, temperature in mismatch.MC_ROWS.items():
+                log = mismatch.sens_run(folder / f"sens_{corner}" / "spec" / "sens", corner, temperature)
+                prediction = mismatch.predict(sizing, mismatch.read_figures(log), kit)
+                entries.append((corner, temperature, sigmas[row], prediction))
+        corners = " and ".join(options.corners)
+        heading = (f"Written by ``make mc500`` on {date.today().isoformat()} at {options.commit}. "
+                   f"It ran ``signoff sim signoff/bandgap.toml mc --corner CORNER --samples "
+                   f"{options.samples} --schematic`` at {corners}, and the sens bench at -40, 27 and "
+                   f"125 C at the same corners for the prediction of Section 5.3.")
+        text = mismatch.compare(entries, textwrap.fill(heading, width=78))
+        if options.doc:
+            mismatch.write_section(options.doc, text)
+    except (SweepError, SizingError) as error:
+        print(f"{PROGRAM}: {error}", file=sys.stderr)
+        return 2
+    print(text, end="")
+    return 0
 
 
 def bode_plot(path, out, title):

@@ -4,12 +4,14 @@
 
 import csv
 import math
+import re
 import tomllib
 from pathlib import Path
 
 from .tc import SweepError
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
+STATISTIC = re.compile(r"^(sigma/mean|sigma|mean|3sigma) of [1-9][0-9]* samples$")
 
 
 def read_limits(paths):
@@ -28,14 +30,36 @@ def read_limits(paths):
     return limits
 
 
+def split_statistic(where):
+    """A mismatch row's condition and its statistic ("tt, sigma/mean of 40 samples")."""
+    head, comma, tail = where.partition(",")
+    if not comma:
+        return where, None
+    if not STATISTIC.match(tail.strip()):
+        raise SweepError(f"unreadable statistic {tail.strip()!r} in {where!r}")
+    return head, tail.strip()
+
+
 def parse_where(where):
+    """Corner, temperature and VDDA of a condition; a mismatch sample's
+    number ("tt sample 7") is read and dropped, so that --worst keeps the
+    least margin over the samples."""
     corner, *settings = where.split()
     found = {"temp": "27", "vdd": "corner"}
-    for setting in settings:
+    index = 0
+    while index < len(settings):
+        setting = settings[index]
+        if setting == "sample":
+            number = settings[index + 1] if index + 1 < len(settings) else ""
+            if not number.isdigit() or int(number) < 1:
+                raise SweepError(f"unreadable sample number in {where!r}")
+            index += 2
+            continue
         key, _, value = setting.partition("=")
         if key not in found or not value:
             raise SweepError(f"unreadable condition {setting!r} in {where!r}")
         found[key] = value
+        index += 1
     return corner, found["temp"], found["vdd"]
 
 
@@ -70,12 +94,19 @@ def rows(values_csv, limits):
             raise SweepError(f"{path}, line {number}: {record['value']!r} is not a number") from None
         if not math.isfinite(value):
             raise SweepError(f"{path}, line {number}: {value} is not a finite figure")
-        corner, temperature, vdd = parse_where(record["where"])
+        condition, statistic = split_statistic(record["where"])
+        corner, temperature, vdd = parse_where(condition)
+        unit = record["unit"]
+        if statistic:
+            # the row's own name carries its temperature
+            if "temp=" not in condition:
+                temperature = "-"
+            unit = f"{unit}, {statistic}" if unit else statistic
         spec = limits[name]
         bound = " and ".join(f"{'at least' if key == 'min' else 'at most'} {spec[key]:g}"
                              for key in ("min", "max") if key in spec)
         table.append([name, corner, temperature, vdd, f"{value:.4g}", bound,
-                      f"{margin(spec, value):.4g}", record["unit"], record["netlist"]])
+                      f"{margin(spec, value):.4g}", unit, record["netlist"]])
     if not table:
         raise SweepError(f"{path}: no figures")
     return table

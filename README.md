@@ -22,9 +22,11 @@ capacitor arrays, and via stacks and wires from li to met4, each catalogued at
 the block's size and at one more. Its datasheet is doc/primitives.rst. The
 four cells of the block have schematics, rendered from one sizing file
 (design/sizing.toml) through Jinja2 templates, and the tc, iq, psrr, line,
-amp and loop benches hold them at the five corners (doc/schematic.rst). The
-block has no layout yet, and every part still missing is listed in
-signoff/pending.
+amp, loop and mc benches hold them at the five corners (doc/schematic.rst).
+The mc bench runs 40 mismatch samples at each corner, and the sens bench
+gives the sensitivity of VREF to each matched group, from which
+`python -m yucca.characterise mismatch` predicts the spread. The block has
+no layout yet, and every part still missing is listed in signoff/pending.
 
 ## 2. Tools
 
@@ -55,8 +57,10 @@ Both commands do all of the set-up on a fresh machine, including the venv in
 | `make test`    | runs pytest, the layout checks of yucca/checks and the same sign-off, faults included |
 
 Other targets are `make layouts`, `make netlists`, `make checks`,
-`make pending` and `make bode`, which redraws the loop's Bode plot of
-doc/schematic.rst. .ci/run installs the system packages it needs, runs
+`make pending`, `make bode`, which redraws the loop's Bode plot of
+doc/schematic.rst, and `make mc500`, which runs the mc bench with 500
+samples at tt and ss and writes the spread against its prediction into
+doc/schematic.rst. `make mc500` is not part of `make test`. .ci/run installs the system packages it needs, runs
 `make test` and prints signoff/pending.
 
 ## 4. Repository
@@ -69,7 +73,7 @@ never committed, nor are GDS, waveforms or extraction output.
 | yucca/primitives | layout primitives that write Magic Tcl and SPICE |
 | yucca/build.py   | Magic batch build of the cells in design/primitives.toml |
 | yucca/render.py  | the block's netlists from design/sizing.toml and design/templates |
-| yucca/characterise | box-method TC of a sweep, loop gain, phase margin and Bode plot of the loop bench, and the table of a run's figures with their margins |
+| yucca/characterise | box-method TC of a sweep, loop gain, phase margin and Bode plot of the loop bench, the mismatch spread predicted from the sens bench, and the table of a run's figures with their margins |
 | yucca/checks     | layout checks on GDS with klayout.db |
 | design           | the catalogue of primitive cells with the checks each must pass, the block's sizing file and netlist templates |
 | benches          | ngspice decks |
@@ -85,9 +89,11 @@ block by `signoff run signoff/bandgap.toml`. In the run of `make test` of
 PASS.
 
 The block ends at SIGNOFF OPEN. Its schematic items of tc_ppm,
-supply_current, psrr_100hz, phase_margin and the own rows mirror_saturation
-and amp_bias_ratio pass at all five corners and every temperature of their
-rows, and the fault pnp_array_1to1 is caught by spec:tc_ppm. Every extracted item
+supply_current, psrr_100hz, phase_margin, mc_sigma_m40c, mc_sigma_27c,
+mc_sigma_125c and the own rows mirror_saturation, amp_bias_ratio and
+mc_conducting pass at all five corners and every temperature of their rows.
+The fault pnp_array_1to1 is caught by spec:tc_ppm and the fault
+amp_pair_minimum by spec:mc_sigma_27c. Every extracted item
 waits for the layout, and the rows whose benches are not built yet stay
 open. The kit's xhigh_po body loses its temperature coefficient in
 ngspice-45 here, so the signed-off TC is that of flat resistor bodies, which
