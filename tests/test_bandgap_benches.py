@@ -231,16 +231,16 @@ def sample_sigma(run_folder, name):
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)), mean
 
 
-def test_unit_spread_against_kit_constants(tmp_path):
+def test_unit_spread_against_kit_constants(netlists, tmp_path):
     # The constants that the prediction reads from the kit, against the
     # spread of 40 lone units. A 40-sample sigma scatters by about 11 %. The
     # PNP's BF spread, which the prediction leaves out, lifts its VBE spread
     # by about a quarter.
     command = ["signoff", "sim", CONFIG, "mc_units", "--corner", "tt", "--schematic", "--samples", "40",
-               "--out", str(tmp_path), "-j", "2"]
+               "-D", f"netlists={netlists}", "--out", str(tmp_path / "out"), "-j", "2"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    runs = tmp_path / "spec" / "mc_units"
+    runs = tmp_path / "out" / "spec" / "mc_units"
     kit = read_kit(Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A"))
 
     expected = {"delvto_p_mv": kit["pfet"] * 1e3 / math.sqrt(10 * 20),
