@@ -1,21 +1,16 @@
 * mc.sp  VREF of one mismatch sample at three temperatures
 * ----------------------------------------------------------------------------
 
-* Enabled block, IBIAS sourcing into 1.0 V. Every operating point starts
-* from the node set in the conducting state.
-*
-* Under ngbehavior=hsa every point is solved by gmin stepping from zero,
-* which the node set does not steer. Now and then the steps blow up in a
-* voltage-dependent xhigh_po body of the kit: they end on a spurious
-* solution with VY at hundreds of volts (fs, 125 C, one sample in 600
-* points), or overflow the body's expression, which ngspice reports as an
-* error that voids the run (tt, 125 C, two samples in 1500 points). A shunt
-* of 1e14 ohm from every node to ground (option rshunt) cleared all three
-* and moved VREF by under 0.1 uV. A point outside the conducting state is
-* still solved once more with gmin at 1e-15, and the count of points solved
-* again is printed. A point outside after that keeps its VREF in the
-* statistics and prints conducting = 0, which the row mc_conducting fails,
-* so a sample that lands elsewhere is never dropped and a block stuck in a
+* Enabled block, IBIAS sourcing into 1.0 V, under the node set of the tc
+* bench. Under ngbehavior=hsa each point is solved by gmin stepping from
+* zero, which the node set does not steer, and in rare samples the steps
+* blew up in the kit's voltage-dependent xhigh_po bodies (a spurious
+* solution with VY at hundreds of volts, or an overflow that ngspice reports
+* as an error and that voids the run). A shunt of 1e14 ohm from every node
+* to ground cleared those samples and moved VREF by under 0.1 uV. A point
+* outside the conducting state is solved once more with gmin at 1e-15. A
+* point still outside keeps its VREF and prints conducting = 0, which the
+* row mc_conducting fails, so no sample is dropped and a block stuck in a
 * wrong state cannot pass on a small spread.
 
 VDDA vdda 0 {vdd}

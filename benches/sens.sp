@@ -2,15 +2,13 @@
 * ----------------------------------------------------------------------------
 
 * Core and amplifier side by side as in offset.sp, enabled from ideal
-* levels, at the typical operating point. Each line below moves one group
-* and solves again, then puts it back:
-*   offset_pct_per_mv   1 mV forced at the amplifier's VY input
-*   sens_CELL_DEV_K     delvto of segment K of every unit of DEV by 1 mV
-*   sens_core_RN        one head of string RN by 1 % of the string
-*   sens_core_QN        area of every unit of QN by 1 %, so its IS
-* All in % of VREF per unit moved. The tables of groups follow
-* design/sizing.toml, and a test holds them to it. Device names are those
-* of the schematic, so the bench needs --schematic.
+* levels, at the typical operating point. Each group is moved, solved again
+* and put back, and its figure is the shift of VREF in % per unit moved:
+* 1 mV forced at the VY input, 1 mV of delvto on one segment position of
+* every unit of a MOS group, one head of a resistor string by 1 % of the
+* string, and 1 % of area, so of IS, on every unit of a PNP group. The group
+* tables follow design/sizing.toml, and a test holds them to it. Device
+* names are those of the schematic, so the bench needs --schematic.
 
 VDDA vdda 0 {vdd}
 VEN  en_hv  0 {vdd}

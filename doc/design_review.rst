@@ -25,17 +25,21 @@ So far the primitive library is built: guard rings, PNP and resistor arrays,
 MOS rows, matched pairs, current mirrors, MIM arrays, via stacks and wires,
 with the layout checks of yucca/checks. The four cells of the block have
 schematics, rendered from design/sizing.toml, and the tc, iq, psrr, line,
-amp and loop benches hold them at the five corners. The block has no layout,
-no start-up or Monte Carlo bench and no study yet, so the tests of several
-findings have not been run, and each of them stands in signoff/pending.
+amp, loop and mc benches hold them at the five corners. The block has no
+layout, no start-up or shifter bench and no study yet, so the tests of
+several findings have not been run, and each of them stands in
+signoff/pending.
 
 The run named "the primitives run" below is ``make test`` by .ci/run on a
 clean clone of main on 2026-12-25 (8 cores), which runs pytest,
 ``python -m yucca.checks`` and ``signoff run`` on both configurations. The
 run named "the AC run" is ``signoff run signoff/bandgap.toml`` in the main
 tree on 2026-12-25 at commit 9ffd2b5 (8 cores), after the amplifier was
-resized (Section 8). Its figures are listed at every corner and temperature
-in "Yucca Bandgap Schematic", Sections 2 to 4.
+resized (Section 8). The run named "the MC run" is ``make test`` by .ci/run
+on a clean clone of main at commit ac69fd8, pinned to two cores, after the
+amplifier and the core mirror were resized for offset (Section 9). Its
+figures are listed at every corner and temperature in "Yucca Bandgap
+Schematic", Sections 2 to 5, which hold the AC run's figures no longer.
 
 2 Findings
 ==========
@@ -144,13 +148,14 @@ the test or run that covers each.
      - medium
      - Budget redone with the sinks and output mirror, aiming at 0.65 %.
      - The offset bench forces 1 mV between VY and the amplifier's
-       non-inverting input at tt, 27 C, and VREF moves by -0.960 %
-       (tests/test_bandgap_benches.py holds it to -0.96 within 0.1). The
-       other corners read -0.955 to -0.958 % (``signoff sim`` of the same
-       bench at commit 507a0f3). Not yet run: the 500-sample Monte Carlo at
-       tt and ss against the RSS from this sensitivity, listed in
-       signoff/pending. The drawn input pair alone reads 0.345 mV against
-       its share of 0.30 mV (see Section 5).
+       non-inverting input, and VREF moves by -0.956 % at tt, 27 C and
+       -0.956 to -0.958 % at the other corners (``signoff sim`` at commit
+       ac69fd8; tests/test_bandgap_benches.py holds tt to -0.96 within 0.1).
+       The sens bench gives the same figure and the sensitivity of every
+       matched group, from which the spread is predicted ("Yucca Bandgap
+       Schematic", Section 5.3). ``make mc500`` at commit ac69fd8 reads
+       0.574 to 0.607 % at tt and ss and three temperatures, between 0.98
+       and 0.99 times the prediction.
    * - R8
      - CI time fits 2 cores only narrowly
      - About 500 ngspice runs with the fault re-runs at 4.3 to 4.9 s of model
@@ -324,9 +329,13 @@ requirements, the locked specification and the plan alone.
      - medium
      - Budget redone from a kit Monte Carlo (0.41 % for the core, 0.30 mV
        for the pair), 0.57 % in all. Estimated area is a study constraint.
-     - The drawn pair's stretch row pair_cq_offset reads 0.345 mV, over the
-       pair's share (Section 5). make mc500 is not built yet, listed in
-       signoff/pending.
+     - The prediction at tt, 27 C gives the amplifier 0.458 mV at its input
+       and the block 0.587 %, against the plan's 0.57 %. The pair takes
+       0.366 % against its 0.29 % and the resistors 0.305 % against 0.25 %,
+       while the sinks and loads meet their 0.24 % and the stacked mirror
+       takes 0.237 % of its 0.34 % ("Yucca Bandgap Schematic", Section 5.3).
+       ``make mc500`` measures 0.574 % there. The study's area constraint
+       is not built yet, listed in signoff/pending.
    * - L3
      - At 300/20 um the input pair's gate capacitance moves the VY pole
        from 1.59 to 0.58 MHz and the margin to 52 to 59 degrees.
@@ -527,3 +536,102 @@ run.
      - tests/test_bandgap_benches.py runs each AC bench with the block
        disabled and expects failing figures. A disabled block rejects the
        supply by about 156 dB, so without the check psrr would pass.
+
+9 Found while building the Monte Carlo bench
+============================================
+
+The cases below came up while the mc bench was built and the amplifier was
+resized for offset. M1 is the finding of the Monte Carlo probe ("Design
+Review of the Yucca Bandgap Plan", Section 11). The figures after each fix
+come from the MC run unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - sigma(VREF)/VREF read 1.31, 1.26 and 1.27 % at -40, 27 and 125 C
+       (tt, 40 samples) against the 1 % limit. The sens bench on those
+       sizes gives the sinks 1.92 % and the loads 0.88 % of VREF per mV
+       of threshold on one side, against the pair's 0.97, so they referred
+       1.97 and 0.90 of their spread to the input, and the amplifier gave
+       1.24 % of the 1.35 % predicted.
+     - The tail doubles to half of M2 and the reference branch falls to an
+       eighth, so each side of the pair carries 1.16 uA. The pair runs at
+       W/L 25 a side (sixteen 14/9 um units), the sinks at W/L 0.47 (eight
+       3.5/60 um stacks), the loads at 0.5 (four 5/40 um stacks), and the
+       mirror units are 10/40 um stacks. The referral factors fall to 0.59
+       and 0.27.
+     - The schematic items of mc_sigma_m40c, mc_sigma_27c and mc_sigma_125c
+       read 0.488 to 0.540 % over the five corners. ``make mc500`` reads
+       0.574 to 0.607 % at tt and ss, within 3 % of the prediction. Every row
+       that passed before still passes (Section 2 of "Yucca Bandgap
+       Schematic"). The fault amp_pair_minimum fails spec:mc_sigma_27c.
+   * - MC1
+     - Under ngbehavior=hsa each operating point is solved by gmin stepping
+       from zero, which the node set does not steer. In one sample the
+       steps ended with VY at -452 V and VREF at 3.0 V (fs, 125 C). In one
+       of 500 samples at tt they overflowed the expression of an xhigh_po
+       body at 125 C ("1.01459e+177, 2 out of range for ^"), which ngspice
+       prints as an error, so ``signoff`` voided the run although a later
+       method converged. gmin of 1e-15 cured that sample and overflowed
+       another of the 500, and a node set for 125 C changed nothing.
+     - The mc bench sets a shunt of 1e14 ohm from every node to ground,
+       which cleared all three and moved VREF by under 0.1 uV there. A
+       point outside the conducting state is solved once more with gmin at
+       1e-15, and the count is printed.
+     - ``make mc500`` at commit ac69fd8: 5 of 3000 points solved a second
+       time, every sample conducting and no run void. The MC run: one of
+       600 points (ff, sample 25, 125 C) solved a second time.
+   * - MC2
+     - The first mc bench ended a sample outside the conducting state with
+       an exit code, so the run was void. Under the fault amp_pair_minimum
+       5 of 200 samples left the state, and ``signoff`` counted the voided
+       row as an error, not as a fault caught.
+     - Such a sample keeps its VREF in the statistics and prints
+       conducting = 0, and the own row mc_conducting requires 1 in every
+       sample, so a wrong state can neither be dropped nor pass on a small
+       spread.
+     - The MC run: conducting = 1 in all 200 samples, and the fault
+       caught by spec:mc_sigma_27c. tests/test_bandgap_benches.py moves
+       each bound of the state just past the nominal figures and just
+       short of them, and runs the bench with the block disabled.
+   * - MC3
+     - The plan takes the kit's mismatch to leave out the threshold of
+       pfet_g5v0d10v5 and the PNP. That holds for libs.tech/ngspice, but
+       ``signoff`` simulates libs.tech/combined, which gives the pfet a
+       threshold term of 12 mV um (marked as estimated) and the PNP unit
+       spreads in IS and BF.
+     - "Yucca Bandgap Schematic", Section 5.6, states what each set varies,
+       and the prediction takes the combined set's constants from the kit
+       at run time.
+     - tests/test_mismatch.py reads the constants of the installed kit, and
+       tests/test_bandgap_benches.py holds them against 40 lone units of
+       the mc_units bench.
+   * - MC4
+     - A stacked device does not spread like one long device in the
+       prediction: its drain-side segment moves VREF about twice as much as
+       its source-side one (M2 reads -0.19 and -0.41 % per mV), so an
+       equal split would understate its share.
+     - The sens bench moves each segment position of a group apart, and
+       the prediction adds them in RSS.
+     - ``make mc500``: measured over predicted between 0.98 and 0.99 at
+       every corner and temperature run.
+   * - MC5
+     - With the mirror stacked, GATE sits at 1.31 V at sf, 3.0 V, -40 C,
+       and the NMOS cascode MCB has 134 mV from triode, while the sinks
+       below it have 0.87 V to spare, because VCN is stacked on the sink
+       diode. The amplifier's gain there falls from 100.6 to 83.3 dB and
+       the supply rejection at 100 Hz from 83.8 to 73.3 dB against the AC
+       run.
+     - Not fixed, because both rows pass with margin. A VCN of its own,
+       a diode fed by a further copy of the reference current, would let
+       FB sit a saturation voltage above the sinks rather than near VBN.
+       It is left for the study.
+     - amplifier_gain and psrr_100hz at sf, 3.0 V, -40 C in the MC run
+       (probe of the operating point outside the repository for the
+       margins).

@@ -33,6 +33,13 @@ def sizing(tmp_path):
     return load_sizing(path)
 
 
+@pytest.fixture
+def sizing_file(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text(SIZING)
+    return path
+
+
 def write_log(tmp_path, text):
     path = tmp_path / "run.log"
     path.write_text(text)
@@ -143,9 +150,8 @@ def test_missing_inputs_fail(tmp_path, kit, sizing):
         read_kit(tmp_path / "nokit")
 
 
-def test_command_line(tmp_path, kit, capsys):
-    sizing = tmp_path / "sizing.toml"
-    sizing.write_text(SIZING)
+def test_command_line(tmp_path, kit, sizing_file, capsys):
+    sizing = sizing_file
     log = write_log(tmp_path, sens_log())
     assert main(["mismatch", str(log), "--sizing", str(sizing), "--kit", str(kit)]) == 0
     out = capsys.readouterr().out
@@ -187,9 +193,8 @@ def monte_carlo_folder(tmp_path, values=VALUES, temperatures=("-40.0", "27.0", "
     return folder
 
 
-def test_monte_carlo_into_a_document(tmp_path, kit, capsys):
-    sizing = tmp_path / "sizing.toml"
-    sizing.write_text(SIZING)
+def test_monte_carlo_into_a_document(tmp_path, kit, sizing_file, capsys):
+    sizing = sizing_file
     doc = tmp_path / "doc.rst"
     doc.write_text(DOC)
     folder = monte_carlo_folder(tmp_path)
@@ -214,25 +219,22 @@ def test_monte_carlo_into_a_document(tmp_path, kit, capsys):
     VALUES + 'mc_sigma_27c,"tt, sigma/mean of 500 samples",0.0057,,schematic\n',
     VALUES.replace('"tt, sigma', '"ss, sigma'),
 ], ids=["sample count", "row missing", "text", "zero", "twice", "corner"])
-def test_monte_carlo_bad_values_fail(tmp_path, kit, values):
-    sizing = tmp_path / "sizing.toml"
-    sizing.write_text(SIZING)
+def test_monte_carlo_bad_values_fail(tmp_path, kit, sizing_file, values):
+    sizing = sizing_file
     folder = monte_carlo_folder(tmp_path, values=values)
     assert main(["mc500", str(folder), "--corners", "tt", "--sizing", str(sizing), "--kit", str(kit)]) == 2
 
 
-def test_monte_carlo_missing_runs_fail(tmp_path, kit):
-    sizing = tmp_path / "sizing.toml"
-    sizing.write_text(SIZING)
+def test_monte_carlo_missing_runs_fail(tmp_path, kit, sizing_file):
+    sizing = sizing_file
     folder = monte_carlo_folder(tmp_path, temperatures=("-40.0", "27.0"))
     assert main(["mc500", str(folder), "--corners", "tt", "--sizing", str(sizing), "--kit", str(kit)]) == 2
     assert main(["mc500", str(tmp_path / "none"), "--corners", "tt", "--sizing", str(sizing),
                  "--kit", str(kit)]) == 2
 
 
-def test_monte_carlo_two_runs_at_one_temperature_fail(tmp_path, kit):
-    sizing = tmp_path / "sizing.toml"
-    sizing.write_text(SIZING)
+def test_monte_carlo_two_runs_at_one_temperature_fail(tmp_path, kit, sizing_file):
+    sizing = sizing_file
     folder = monte_carlo_folder(tmp_path, temperatures=("-40.0", "27.0", "27", "125.0"))
     assert main(["mc500", str(folder), "--corners", "tt", "--sizing", str(sizing), "--kit", str(kit)]) == 2
 
@@ -242,9 +244,8 @@ def test_monte_carlo_two_runs_at_one_temperature_fail(tmp_path, kit):
     DOC + ".. mc500 begin\n",
     ".. mc500 end\n" + DOC.replace(".. mc500 end\n", ""),
 ], ids=["no end", "two begins", "end first"])
-def test_monte_carlo_document_needs_one_section(tmp_path, kit, doc):
-    sizing = tmp_path / "sizing.toml"
-    sizing.write_text(SIZING)
+def test_monte_carlo_document_needs_one_section(tmp_path, kit, sizing_file, doc):
+    sizing = sizing_file
     path = tmp_path / "doc.rst"
     path.write_text(doc)
     folder = monte_carlo_folder(tmp_path)

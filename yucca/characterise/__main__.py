@@ -23,6 +23,11 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
+def design_inputs(command):
+    command.add_argument("--sizing", default="design/sizing.toml")
+    command.add_argument("--kit", help="the kit's folder (default $PDK_ROOT/$PDK)")
+
+
 def main(argv=None):
     parser = Parser(prog=PROGRAM)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -54,8 +59,7 @@ def main(argv=None):
                     "of the kit's combined model set and the sizes of the sizing file, and prints the "
                     "share of every group, predicted_sigma_pct and amp_offset_mv.")
     spread.add_argument("file", help="run.log of the sens bench")
-    spread.add_argument("--sizing", default="design/sizing.toml")
-    spread.add_argument("--kit", help="the kit's folder (default $PDK_ROOT/$PDK)")
+    design_inputs(spread)
     monte = commands.add_parser(
         "mc500", help="sigma of a long Monte Carlo against the prediction",
         description="Reads the mc runs and the sens runs that make mc500 leaves in FOLDER, prints the "
@@ -66,8 +70,7 @@ def main(argv=None):
     monte.add_argument("--samples", type=int, default=500)
     monte.add_argument("--doc", help="document whose mc500 section is written")
     monte.add_argument("--commit", default="an unnamed commit", help="what the run was made at")
-    monte.add_argument("--sizing", default="design/sizing.toml")
-    monte.add_argument("--kit", help="the kit's folder (default $PDK_ROOT/$PDK)")
+    design_inputs(monte)
     options = parser.parse_args(argv)
 
     if options.command == "mc500":

@@ -60,8 +60,9 @@ Other targets are `make layouts`, `make netlists`, `make checks`,
 `make pending`, `make bode`, which redraws the loop's Bode plot of
 doc/schematic.rst, and `make mc500`, which runs the mc bench with 500
 samples at tt and ss and writes the spread against its prediction into
-doc/schematic.rst. `make mc500` is not part of `make test`. .ci/run installs the system packages it needs, runs
-`make test` and prints signoff/pending.
+doc/schematic.rst. `make mc500` is not part of `make test`. .ci/run
+installs the system packages it needs, runs `make test` and prints
+signoff/pending.
 
 ## 4. Repository
 
