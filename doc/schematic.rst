@@ -1539,8 +1539,9 @@ in IS. The shares add in RSS.
 
 The shares of the groups at tt, 3.3 V and 27 C are listed below, from the
 sens run of ``make mc500`` (Section 5.5). The cascodes, the tail, the
-reference branch and its diodes, the start-up and the power-down devices
-each give under 0.01 %.
+reference branch and its diodes each give under 0.01 %. The bench does not
+move the IBIAS copy (MB, MC), the totem pole (MT, M3, M8), the start-up or
+the power-down devices, and the prediction leaves them out.
 
 .. list-table::
    :header-rows: 1

@@ -122,3 +122,10 @@ of them with taskset.
 | 2026-12-25 | MOS, MIM and route primitives, layout checks and their faults | 48 s | 104 s | primitives 28 s / 81 s |
 | 2026-12-25 | block schematics from the sizing file, tc and iq benches, issue 7 | 283 s | 588 s | primitives 38 s / 94 s, block 171 s / 420 s |
 | 2026-12-25 | psrr, line, amp and loop benches, amplifier resized, issue 8 | 482 s | 1163 s | primitives 46 s / 101 s, block 271 s / 856 s |
+| 2026-12-25 | mc bench at five corners, amplifier and core mirror sized for offset, issue 14 | 993 s | 2206 s | primitives 35 s / 78 s, block 492 s / 1626 s |
+
+In the landing of issue 14, pytest took 446 s on 8 cores and 480 s on 2,
+most of it in the block's bench tests, which run one ngspice at a time. The
+2-core run was made at commit ac69fd8 and the 8-core run at 871e184, which
+differs from it in documents, bench comments and the shared arguments of
+the mismatch commands with their tests.
