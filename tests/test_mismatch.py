@@ -193,13 +193,18 @@ def monte_carlo_folder(tmp_path, values=VALUES, temperatures=("-40.0", "27.0", "
     return folder
 
 
+def with_document(tmp_path, text):
+    """A document to write into, and the mc500 command line that does it."""
+    doc = tmp_path / "doc.rst"
+    doc.write_text(text)
+    return doc, ["mc500", str(monte_carlo_folder(tmp_path)), "--corners", "tt", "--doc", str(doc)]
+
+
 def test_monte_carlo_into_a_document(tmp_path, kit, sizing_file, capsys):
     sizing = sizing_file
-    doc = tmp_path / "doc.rst"
-    doc.write_text(DOC)
-    folder = monte_carlo_folder(tmp_path)
-    arguments = ["mc500", str(folder), "--corners", "tt", "--doc", str(doc), "--sizing", str(sizing),
-                 "--kit", str(kit), "--commit", "commit 0000000"]
+    doc, arguments = with_document(tmp_path, DOC)
+    folder = tmp_path / "mc500"
+    arguments += ["--sizing", str(sizing), "--kit", str(kit), "--commit", "commit 0000000"]
     assert main(arguments) == 0
     text = doc.read_text()
     assert "old text" not in text and text.startswith("Heading") and text.endswith("Tail\n")
@@ -245,11 +250,6 @@ def test_monte_carlo_two_runs_at_one_temperature_fail(tmp_path, kit, sizing_file
     ".. mc500 end\n" + DOC.replace(".. mc500 end\n", ""),
 ], ids=["no end", "two begins", "end first"])
 def test_monte_carlo_document_needs_one_section(tmp_path, kit, sizing_file, doc):
-    sizing = sizing_file
-    path = tmp_path / "doc.rst"
-    path.write_text(doc)
-    folder = monte_carlo_folder(tmp_path)
-    arguments = ["mc500", str(folder), "--corners", "tt", "--doc", str(path), "--sizing", str(sizing),
-                 "--kit", str(kit)]
-    assert main(arguments) == 2
+    path, arguments = with_document(tmp_path, doc)
+    assert main(arguments + ["--sizing", str(sizing_file), "--kit", str(kit)]) == 2
     assert path.read_text() == doc
