@@ -579,9 +579,13 @@ come from the MC run unless the row names another.
        body at 125 C ("1.01459e+177, 2 out of range for ^"), which ngspice
        prints as an error, so ``signoff`` voided the run although a later
        method converged. gmin of 1e-15 cured that sample and overflowed
-       another of the 500, and a node set for 125 C changed nothing.
+       another of the 500, and a node set for 125 C changed nothing. These
+       came from ``signoff sim`` runs of drafts of the mc bench at the
+       present sizes (40 samples at fs, and two 500-sample runs at tt).
      - The mc bench sets a shunt of 1e14 ohm from every node to ground,
-       which cleared all three and moved VREF by under 0.1 uV there. A
+       which cleared all three and moved VREF by 0.02 to 0.07 uV there
+       (each sample's deck run again by ngspice under ``signoff``'s
+       start-up file, outside the repository). A
        point outside the conducting state is solved once more with gmin at
        1e-15, and the count is printed.
      - ``make mc500`` at commit ac69fd8: 5 of 3000 points solved a second

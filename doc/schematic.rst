@@ -1471,7 +1471,8 @@ ngbehavior=hsa every point is solved by gmin stepping from zero, which the
 node set does not steer, and in rare samples the steps blew up in the
 voltage-dependent xhigh_po bodies (case MC1 of "Yucca Bandgap Design
 Review"). The bench therefore sets a shunt of 1e14 ohm from every node to
-ground, which moved VREF by under 0.1 uV on the samples tried, and solves a
+ground, which moved VREF by under 0.1 uV on the three samples tried (case
+MC1), and solves a
 point that lands outside the conducting state once more with gmin at 1e-15.
 A point still outside keeps its VREF in the statistics and prints
 conducting = 0, and the own row mc_conducting requires 1 in every sample. A
@@ -1797,7 +1798,9 @@ threshold spread, and both leave out gradients across the die, so every
 sigma here is optimistic by what the kit leaves out.
 
 The constants that the prediction reads were held against 40 lone units of
-the mc_units bench (tests/test_bandgap_benches.py, ``signoff sim`` at tt):
+the mc_units bench (``signoff sim signoff/bandgap.toml mc_units --corner tt
+--samples 40 --schematic`` at commit ac69fd8, the run that
+tests/test_bandgap_benches.py repeats and bounds):
 the pfet segment of 10/20 um reads a delvto sigma of 0.896 mV against
 0.849 mV, the nfet segment of 3.5/20 um 0.862 mV against 0.980 mV, the
 resistor unit 38.2 ohm against 37.8 ohm, and the PNP unit's VBE 0.073 mV at
