@@ -18,7 +18,7 @@ STAMP       := $(VENV)/.installed
 
 CONFIGS := signoff/primitives.toml signoff/bandgap.toml
 
-.PHONY: all setup layouts netlists checks pytest signoff test pending bode mc500 clean
+.PHONY: all setup layouts netlists checks pytest signoff test pending bode mc500 crossings startup_mc clean
 
 all: signoff
 
@@ -102,6 +102,37 @@ mc500: netlists
 	done
 	$(PYTHON) -m yucca.characterise mc500 $(MC500_RUN) --samples 500 --doc doc/schematic.rst \
 	    --commit "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
+
+# The corner crossings of signoff/crossings.toml on the shortest bench of
+# each part, and tc where the passives move; build/crossings/summary.txt
+# holds every figure and row line that signoff sim printed
+CROSS_RUN := build/crossings
+
+crossings: netlists
+	rm -rf $(CROSS_RUN)
+	mkdir -p $(CROSS_RUN)
+	for case in x_slow_cold:-40 x_fast_hot_low:125 x_ss_low_passives:-40,27,125 \
+	            x_ff_high_passives:-40,27,125; do \
+	    corner=$${case%%:*}; temps=$${case#*:}; \
+	    for bench in iq amp loop startup shifter vccd_loss; do \
+	        signoff sim signoff/crossings.toml $$bench --corner $$corner --at temp=$$temps --schematic \
+	            --out $(CROSS_RUN)/$$corner/$$bench -j $(JOBS) | tee -a $(CROSS_RUN)/summary.txt; \
+	    done; \
+	    signoff sim signoff/crossings.toml tc --corner $$corner --schematic \
+	        --out $(CROSS_RUN)/$$corner/tc -j $(JOBS) | tee -a $(CROSS_RUN)/summary.txt; \
+	done
+	signoff sim signoff/crossings.toml shifter --corner x_shifter_fs --at temp=-40 --schematic \
+	    --out $(CROSS_RUN)/x_shifter_fs/shifter -j $(JOBS) | tee -a $(CROSS_RUN)/summary.txt
+
+# The start-up with 40 mismatch samples at ss and fs, -40 C (finding R1)
+STARTUP_MC_RUN := build/startup_mc
+
+startup_mc: netlists
+	rm -rf $(STARTUP_MC_RUN)
+	for corner in ss fs; do \
+	    signoff sim signoff/bandgap.toml startup --corner $$corner --at temp=-40 --samples 40 --schematic \
+	        --out $(STARTUP_MC_RUN)/$$corner -j $(JOBS) || exit 1; \
+	done
 
 clean:
 	rm -rf build

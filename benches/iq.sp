@@ -38,8 +38,11 @@ let margin[8] = abs(@m.xdut.xcore.xcascode.xmc_1.msky130_fd_pr__pfet_g5v0d10v5[v
 let margin[9] = abs(@m.xdut.xcore.xcascode.xm3_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xcascode.xm3_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let sat_margin_mv = vecmin(margin) * 1000
 
-* start-up device left on, against the 2 uA PTAT branch
+* start-up device left on, against the PTAT current, which is the emitter
+* current of Q1 with VX equal to VY and R1 equal to R2
 let startup_na = @m.xdut.xcore.xmsu_1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
+let ptat_ua = @q.xdut.xcore.xpnp.xq_2_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] * 1e6
+let startup_pct = startup_na / (ptat_ua * 1000) * 100
 
 * the enabled, conducting state: VREF within 20 % of 0.6 V and at least
 * half of VT ln 8 across R3
@@ -63,6 +66,8 @@ print idd_ua
 print ibias_ua
 print sat_margin_mv
 print startup_na
+print ptat_ua
+print startup_pct
 print vref_v
 print r3_drop_mv
 .endc

@@ -124,7 +124,9 @@ SIDE_BY_SIDE_OFF = [("VEN  en_hv  0 {vdd}", "VEN  en_hv  0 0"),
 
 @pytest.mark.parametrize("bench, edits, expected", [
     ("psrr", WHOLE_BLOCK_OFF, {"psrr_100hz_db": 0, "psrr_1mhz_db": 0}),
-    ("line", WHOLE_BLOCK_OFF, {"line_reg_pct_per_v": 1000}),
+    # The disabled block solves slowly at the bench's tight tolerances
+    # (318 s), which the state check does not need.
+    ("line", WHOLE_BLOCK_OFF + [(".option reltol=1e-6 vntol=1e-9\n", "")], {"line_reg_pct_per_v": 1000}),
     ("amp", SIDE_BY_SIDE_OFF, {"gain_db": 0, "bias_ratio_err_pct": 1000}),
     ("loop", SIDE_BY_SIDE_OFF, {"pm_deg": 0}),
 ])

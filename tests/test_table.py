@@ -85,6 +85,14 @@ def test_where_reads_corner_and_conditions():
     assert parse_where("fs") == ("fs", "27", "corner")
     assert parse_where("tt temp=27 vdd=3.3") == ("tt", "27", "3.3")
     assert parse_where("ss sample 12") == ("ss", "27", "corner")
+    assert parse_where("fs temp=125 vos=0.01", ("vos", "temp")) == ("fs vos=0.01", "125", "corner")
+    assert parse_where("tt vos=-0.01 temp=-40", ("vos",)) == ("tt vos=-0.01", "-40", "corner")
+
+
+@pytest.mark.parametrize("where", ["tt vos", "tt vos=", "tt =0.01", "tt Vos=0.01", "tt temp=", "tt hot=125"])
+def test_garbled_conditions_fail(where):
+    with pytest.raises(SweepError):
+        parse_where(where, ("vos",))
 
 
 @pytest.mark.parametrize("where", ["tt sample", "tt sample 0", "tt sample x", "tt sample -1"])

@@ -40,12 +40,17 @@ def split_statistic(where):
     return head, tail.strip()
 
 
-def parse_where(where):
+SETTING = re.compile(r"^[a-z_][a-z0-9_]*$")
+
+
+def parse_where(where, parameters=()):
     """Corner, temperature and VDDA of a condition; a mismatch sample's
     number ("tt sample 7") is read and dropped, so that --worst keeps the
-    least margin over the samples."""
+    least margin over the samples. Another parameter that the row sweeps
+    ("tt vos=0.01") stays with the corner; any other fails."""
     corner, *settings = where.split()
     found = {"temp": "27", "vdd": "corner"}
+    others = []
     index = 0
     while index < len(settings):
         setting = settings[index]
@@ -55,12 +60,17 @@ def parse_where(where):
                 raise SweepError(f"unreadable sample number in {where!r}")
             index += 2
             continue
-        key, _, value = setting.partition("=")
-        if key not in found or not value:
+        key, equals, value = setting.partition("=")
+        if not equals or not value or not SETTING.match(key):
             raise SweepError(f"unreadable condition {setting!r} in {where!r}")
-        found[key] = value
+        if key in found:
+            found[key] = value
+        elif key in parameters:
+            others.append(setting)
+        else:
+            raise SweepError(f"unknown condition {setting!r} in {where!r}")
         index += 1
-    return corner, found["temp"], found["vdd"]
+    return " ".join([corner] + others), found["temp"], found["vdd"]
 
 
 def margin(spec, value):
@@ -94,15 +104,15 @@ def rows(values_csv, limits):
             raise SweepError(f"{path}, line {number}: {record['value']!r} is not a number") from None
         if not math.isfinite(value):
             raise SweepError(f"{path}, line {number}: {value} is not a finite figure")
+        spec = limits[name]
         condition, statistic = split_statistic(record["where"])
-        corner, temperature, vdd = parse_where(condition)
+        corner, temperature, vdd = parse_where(condition, tuple(spec.get("at", {})))
         unit = record["unit"]
         if statistic:
             # the row's own name carries its temperature
             if "temp=" not in condition:
                 temperature = "-"
             unit = f"{unit}, {statistic}" if unit else statistic
-        spec = limits[name]
         bound = " and ".join(f"{'at least' if key == 'min' else 'at most'} {spec[key]:g}"
                              for key in ("min", "max") if key in spec)
         table.append([name, corner, temperature, vdd, f"{value:.4g}", bound,
