@@ -25,10 +25,10 @@ So far the primitive library is built: guard rings, PNP and resistor arrays,
 MOS rows, matched pairs, current mirrors, MIM arrays, via stacks and wires,
 with the layout checks of yucca/checks. The four cells of the block have
 schematics, rendered from design/sizing.toml, and the tc, iq, psrr, line,
-amp, loop and mc benches hold them at the five corners. The block has no
-layout, no start-up or shifter bench and no study yet, so the tests of
-several findings have not been run, and each of them stands in
-signoff/pending.
+amp, loop, mc, startup, startup_offset, vccd_loss, vccd_loss_disabled,
+vccd_absent_powerup and shifter benches hold them at the five corners. The
+block has no layout and no study yet, so the tests of several findings have
+not been run, and each of them stands in signoff/pending.
 
 The run named "the primitives run" below is ``make test`` by .ci/run on a
 clean clone of main on 2026-12-25 (8 cores), which runs pytest,
@@ -37,9 +37,13 @@ run named "the AC run" is ``signoff run signoff/bandgap.toml`` in the main
 tree on 2026-12-25 at commit 9ffd2b5 (8 cores), after the amplifier was
 resized (Section 8). The run named "the MC run" is ``make test`` by .ci/run
 on a clean clone of main at commit ac69fd8, pinned to two cores, after the
-amplifier and the core mirror were resized for offset (Section 9). Its
-figures are listed at every corner and temperature in "Yucca Bandgap
-Schematic", Sections 2 to 5, which hold the AC run's figures no longer.
+amplifier and the core mirror were resized for offset (Section 9). The
+run named "the start-up run" is ``make test`` by .ci/run on a clean clone
+of main at commit b1476ee, pinned to two cores, after the start-up,
+enable, VCCD and shifter benches were built (Section 10). Its figures are
+listed at every corner and temperature in "Yucca Bandgap Schematic",
+Sections 2 to 8, which hold the MC run's figures no longer, except the
+mismatch figures of Section 5, which are the MC run's and ``make mc500``'s.
 
 2 Findings
 ==========
@@ -66,11 +70,15 @@ the test or run that covers each.
        current under 1 % of the PTAT current.
      - The start-up of the core senses VX - VQ2, which is the drop across
        R3 in the loop, against the offset of a 2:1 PMOS pair, so it
-       releases on conduction in Q2 (case T3). In the AC run the
-       start-up device carries at most 0.31 pA at 125 C (sf), against 20
-       nA for 1 % of the PTAT current. Not yet run: startup with 40 samples
-       at ss and fs, -40 C, the row startup_offset, and the fault with the
-       start-up gate at VSS. Listed in signoff/pending.
+       releases on conduction in Q2 (case T3), through a 2/2 um pull-down
+       (case S1). In the start-up run: startup_settle at most 31.13 us
+       (fs, 125 C); startup_offset, 10 mV of either sign at -40 and 125 C,
+       at most 33.25 us (fs, 125 C, +10 mV); startup_current at most
+       0.0039 % of the PTAT current (102 pA, sf, 125 C); the fault
+       startup_gate_vss caught by spec:startup_settle, 200 at all fifteen
+       points. ``make startup_mc`` at commit b1476ee: 40 samples at ss and
+       fs, -40 C, all settled in 9.82 to 12.55 us. The extracted items
+       stand in signoff/pending.
    * - R2
      - ngspice drops the temperature coefficient of xhigh_po
      - The plan withdrew the finding, but on this machine it holds for the
@@ -112,16 +120,19 @@ the test or run that covers each.
      - Every row of signoff/bandgap.toml runs at sf (3.0 V) and fs (3.6 V,
        VCCD 1.62 V). In the AC run the least supply rejection at 100 Hz and
        the least phase margin are both at ss, 3.0 V, -40 C (82.6 dB and
-       73.9 deg), and the widest bias ratio error at sf, 3.6 V, -40 C. The
-       shifter bench is not built yet, listed in signoff/pending.
+       73.9 deg), and the widest bias ratio error at sf, 3.6 V, -40 C. In
+       the start-up run the shifter switches at fs, 3.6 V, VCCD 1.62 V,
+       -40 C in 1.99 ns, and at most in 3.85 ns (ss, 125 C).
    * - R5
      - Losing VCCD after enable leaves the block on
      - VDDA 3.3 V, EN high. VCCD and EN fall to 0 V, the loads hold EN_HV
        at VDDA, and the block keeps drawing about 20 uA.
      - medium
      - A VCCD detector on VDDA resets the latch (see case D1).
-     - Not yet run. Planned: the row vccd_loss (IDD under 1 uA, VREF under
-       50 mV within 20 us). Listed in signoff/pending.
+     - The row vccd_loss, at every corner at -40 and 125 C: the block is
+       under 1 uA and 50 mV at most 1.45 us after VCCD starts to fall (sf,
+       125 C) in the start-up run. The shifter at fs, 3.6 V, VCCD 1.62 V
+       switches, so the detector reads VCCD present there.
    * - R6
      - Mirror lengths exceed the kit's model bins
      - Bins end at L = 20.2 um, and ngspice stops at 24 x 32 um. Mirror
@@ -194,7 +205,11 @@ cases below.
        undefined too.
      - The pull-up is fed from VDDA by its own device, independently of
        GATE. Rows vccd_absent_powerup and vccd_loss_disabled.
-     - Not built yet, listed in signoff/pending.
+     - Start-up run: a disabled block that loses VCCD draws at most
+       0.217 uA over 1 ms at 125 C (ff) with VREF under 0.11 uV; with VCCD
+       absent, VDDA ramps draw at most 0.199 uA (ff, -40 C, 100 us ramp,
+       mostly charging current) and 0.041 uA after a 10 us ramp, with
+       VREF under 0.55 mV (case S3).
    * - D2
      - settle_us is judged against the enabled operating point.
      - 10 mV of wrong-sign offset and an early release park the transient
@@ -204,7 +219,14 @@ cases below.
      - The reference point is seeded conducting, and the bench prints 200
        unless its VREF is within 20 % of 0.6 V (startup and
        startup_offset).
-     - Not built yet, listed in signoff/pending.
+     - The start-up run: every reference point conducting, 0.547 to
+       0.667 V with the offset; the fault startup_gate_vss reads 200 at
+       every point against conducting reference points, which a probe of
+       the fault without the second operating point had missed once (tt,
+       -40 C, VREF 0.179 V, where the bench printed 200 by the 20 %
+       window). tests/test_transient_benches.py moves
+       the 20 % window, the floor across R3 and the 1 % band just past
+       their edges on stand-in cells.
 
 4 Layout checks
 ===============
@@ -418,10 +440,9 @@ built. Each is fixed or held open as stated.
      - The pair compares VX with VQ2. Q1 holds VX under 1 V however hard
        the mirror is driven, and VX equals VY in the loop, so the sensed
        drop is still the one across R3.
-     - Not yet covered by a bench. The same probe then settled at every
-       other corner and temperature, but stopped at fs, 125 C with
-       "timestep too small". The startup bench and the fault with the
-       start-up gate at VSS are listed in signoff/pending.
+     - The startup bench at every corner and temperature. The fs, 3.6 V,
+       125 C point was run first with a VDDA ramp and with EN stepped at
+       10 us, on the old and the new pull-down: no run stopped (case S1).
    * - T4
      - The kit's models admit solutions far outside the rails (VY near
        -120 V, carried by the cascode's drain leakage), and an operating
@@ -639,3 +660,103 @@ come from the MC run unless the row names another.
      - amplifier_gain and psrr_100hz at sf, 3.0 V, -40 C in the MC run
        (probe of the operating point outside the repository for the
        margins).
+
+10 Found while building the start-up, enable and VCCD benches
+=============================================================
+
+The cases below came up while the startup, startup_offset, vccd_loss,
+vccd_loss_disabled, vccd_absent_powerup and shifter benches were built.
+Figures before a fix come from ``signoff sim`` runs of drafts of those
+benches in the working tree (probes), figures after it from the start-up
+run unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - With the start-up pull-down MSU at 1/20 um, VREF settled 80.6 us
+       after the ramp at tt, 125 C (47.4 us at 27 C), against the 50 us
+       limit. MSU slewed GATE by about 0.06 V/us, and it let go at about
+       half the final current, when VX - VQ2 passed the pair's offset
+       while the amplifier was not yet regulating (VX 40 mV above VY).
+       The amplifier's sink bias VBN, about 10 pF of long sink gates
+       charged by the reference branch at half current, then took another
+       45 us, with both output branches cut off and GATE left floating
+       near 2.0 V and VREF at 0.29 V.
+     - MSU at 2/2 um. It pulls GATE down during the ramp itself, the
+       copies of the mirror current charge VBN past its final level by
+       2 us after the ramp (tt, 125 C, probe), and the amplifier then
+       slews GATE back. The fs, 3.6 V, 125 C point that an
+       earlier probe had stopped with "timestep too small" (case T3) was
+       run first, on the old and the new size, with a VDDA ramp and with
+       EN stepped at 10 us: no run stopped, and the old size settled in
+       89.2 and 94.4 us, the new one in 30.7 and 32.7 us (probes).
+     - The row startup_settle at every corner and temperature, and the
+       row startup_current, which the stronger pull-down must still meet
+       once it is off.
+   * - S2
+     - The first startup_offset run with steps of 0.5 us read 200 us at
+       ff, 27 C and +10 mV: from 12.3 us on, VX sat at 1.175 V with Q1
+       carrying 11 mA and the internal nodes of the R1 chain at about
+       3e9 V of either sign, a solution of the kit's xhigh_po bodies far
+       outside the rails (case T4). The same deck at steps of 0.1, 0.2,
+       0.25 and 0.4 us settled in 15.7 to 15.8 us, and an operating point
+       started from the stuck voltages came back to the conducting state
+       (probes).
+     - The startup and startup_offset benches step at 0.25 us at most,
+       and a transient that ends with VREF more than 1 % above its
+       operating point is run once more at 0.1 us, whose result stands and
+       whose count is printed (transients = 2). A block that truly does
+       not settle fails both runs, and one left low fails the first.
+     - tests/test_transient_benches.py: a stand-in whose VREF comes in
+       only when a step lands between 50.2 and 50.3 us reads 200 from the
+       first transient and 40.25 us from the second; VREF left 1.05 %
+       high is run twice and left 1.05 % low once, both reading 200.
+   * - S3
+     - VDDA ramped with VCCD absent drew 1.2 to 1.9 uA during a 10 us
+       ramp, over the 1 uA of the row, and 0.6 uA on a 20 us ramp: the
+       supply charging about 4 pF of the block, not the block turning on.
+       A DC sweep of VDDA over the ramp's levels found solutions with VREF
+       at -1.66 V and up to 36 mA from VDDA at 0.75 to 1.5 V (sf, ss and
+       ff at 125 C), and a 1 ms ramp read up to 2.6 uA, from the solver
+       ringing by tens of uA for tens of ps on the floating nodes of the
+       amplifier's tail stack near VDDA = 15 mV at 125 C (probes).
+     - The vccd_absent_powerup bench reads the VDDA current as its mean
+       over each 1 us, judges a 100 us ramp throughout (about 0.15 uA of
+       charging current) and the 10 us ramp from 1 us after its end to
+       1 ms, and prints the 10 us ramp's charging current apart.
+     - Rows vccd_absent_powerup_idd and vccd_absent_powerup_vref;
+       tests/test_transient_benches.py holds the 1 us means against a
+       50 uA spike of 50 ps, a 5 pF load and sustained currents just past
+       1 uA in either transient.
+   * - S4
+     - The level shifter's slower output edge, a latch node pulled up by
+       its 0.42/8 um load, took 5.10 ns at tt, -40 C, over the 5 ns stretch
+       row (probe).
+     - Loads of 0.42/4 um: 2.1 ns at tt, -40 C (probe), and the
+       pull-downs still flip the latch at fs, 3.6 V, VCCD 1.62 V, -40 C.
+     - The stretch row shifter_delay at every corner and temperature, and
+       the crossing x_shifter_fs ("Yucca Bandgap Schematic", Section 9).
+   * - S5
+     - A 1.0 V source on IBIAS forward-biased the drain of the IBIAS
+       cascode while VDDA was still below it, and the start of each ramp
+       drew 3.4 mA from the load into the n-well (probe).
+     - In the benches that ramp VDDA, the IBIAS load is held at 1.0 V at
+       full supply and at the same share of VDDA below it.
+     - The startup, startup_offset and vccd_absent_powerup benches.
+   * - S6
+     - The corner crossings ("Yucca Bandgap Schematic", Section 9) break
+       one row: the stretch row amplifier_gain reads 69.71 dB at ss with
+       low passives, 3.0 V, -40 C, where the low passives raise every
+       current of the slow devices and the NMOS cascode MCB comes nearer
+       to triode (case MC5).
+     - Not fixed. A VCN of its own (case MC5) changes the amplifier's
+       bias, which the study takes up with the other amplifier sizes.
+     - ``make crossings`` on the tree of commit ba921f2; the row
+       yucca:crossing:passives_transistors in signoff/pending with its
+       figure. Every other row run at the crossings is met.

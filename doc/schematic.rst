@@ -17,7 +17,7 @@ VY and VREF through 10/4 um cascodes whose gate VCASC is the drop of the
 diode-connected M8 below the diode M3. Q1 and the eight units of Q2 sit in
 the 1:8 PNP array. R1, R2, R3 and R4 are 96, 96, 10 and 48 units of one
 2.85 x 3.8 um xhigh_po unit, so R2 / R3 is 9.6. The start-up pulls GATE down
-through a 1/20 um NMOS until VX - VQ2, which is the drop across R3 in the
+through a 2/2 um NMOS until VX - VQ2, which is the drop across R3 in the
 loop, passes the offset of a 2:1 PMOS pair.
 
 The error amplifier is a PMOS-input folded cascode. Its tail (MTAIL, four
@@ -34,9 +34,9 @@ its threshold spread to the input than at the sizes of commit c170251
 mirror, and 2 pF of compensation ties GATE to VDDA.
 
 The main quantities of the schematic at tt, 3.3 V and 27 C are listed below.
-They come from the MC run of Section 2, except the offset, which the offset
-bench gives (``signoff sim`` at commit ac69fd8), and the comparison of
-Section 3.
+They come from the start-up run of Section 2, except the offset, which the
+offset bench gives (``signoff sim`` at commit ac69fd8), and the comparison
+of Section 3.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,11 @@ Section 3.
    * - VREF shift for 1 mV at the amplifier input
      - -0.956 % (offset bench)
    * - start-up device current at 125 C, worst of the five corners
-     - 0.31 pA (sf)
+     - 102 pA (sf), 0.0039 % of the PTAT current
+   * - settling of VREF after a 10 us VDDA ramp, worst of the five corners
+     - 31.1 us (fs, 125 C)
+   * - delay of the level shifter, worst of the five corners
+     - 3.85 ns (ss, 125 C)
    * - phase margin and unity-gain frequency of the loop
      - 72.5 deg at 80 kHz
    * - supply rejection at 100 Hz and 1 MHz
@@ -69,18 +73,20 @@ Section 3.
 
 Every figure of the run below is a schematic item of signoff/bandgap.toml.
 The run is ``make test`` by .ci/run on a clean clone of main at commit
-ac69fd8, pinned to two cores, called the MC run in "Yucca Bandgap Design
-Review". The table was written from the spec/values.csv of its block
-sign-off by ``python -m yucca.characterise table --worst``, which keeps one
-line for each row and condition. The margin is the distance inside the
-limit. Each corner runs at its own VDDA (3.3, 3.0, 3.6, 3.0 and 3.6 V for
-tt, ss, ff, sf and fs) unless the column gives one. The tc_ppm figure spans
--40 to 125 C at each corner, so its temperature column gives only the
-corner's own. The amp bench prints six ratios at each point, and the table
-gives the one farthest from its design value. The three mc_sigma rows give
-sigma over mean of 40 samples, at the temperature in the row's name, and
-mc_conducting gives the least of its 40 samples. line_regulation,
-psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
+b1476ee, pinned to two cores, called the start-up run in "Yucca Bandgap
+Design Review". The table was written from the spec/values.csv of its
+block sign-off by ``python -m yucca.characterise table --worst``, which
+keeps one line for each row and condition. The margin is the distance
+inside the limit. Each corner runs at its own VDDA (3.3, 3.0, 3.6, 3.0 and
+3.6 V for tt, ss, ff, sf and fs) unless the column gives one. The tc_ppm
+figure spans -40 to 125 C at each corner, so its temperature column gives
+only the corner's own. The amp bench prints six ratios at each point, and
+the table gives the one farthest from its design value. The three mc_sigma
+rows give sigma over mean of 40 samples, at the temperature in the row's
+name, and mc_conducting gives the least of its 40 samples. The corner of a
+startup_offset line names the offset forced at the amplifier input (vos,
+in V). line_regulation, psrr_1mhz, amplifier_gain and shifter_delay are
+stretch rows, which gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -98,45 +104,45 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - tt
      - 27
      - corner
-     - 33.42
+     - 33.28
      - at most 60
-     - 26.58
+     - 26.72
      - ppm/C
      - schematic
    * - tc_ppm
      - ss
      - 27
      - corner
-     - 34.81
+     - 34.72
      - at most 60
-     - 25.19
+     - 25.28
      - ppm/C
      - schematic
    * - tc_ppm
      - ff
      - 27
      - corner
-     - 31.81
+     - 31.61
      - at most 60
-     - 28.19
+     - 28.39
      - ppm/C
      - schematic
    * - tc_ppm
      - sf
      - 27
      - corner
-     - 31.96
+     - 31.63
      - at most 60
-     - 28.04
+     - 28.37
      - ppm/C
      - schematic
    * - tc_ppm
      - fs
      - 27
      - corner
-     - 34.1
+     - 34.05
      - at most 60
-     - 25.9
+     - 25.95
      - ppm/C
      - schematic
    * - supply_current
@@ -188,9 +194,9 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - tt
      - -40
      - corner
-     - 83.07
+     - 83.08
      - at least 60
-     - 23.07
+     - 23.08
      - dB
      - schematic
    * - psrr_100hz
@@ -206,9 +212,9 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - tt
      - 125
      - corner
-     - 84.58
+     - 84.48
      - at least 60
-     - 24.58
+     - 24.48
      - dB
      - schematic
    * - psrr_100hz
@@ -233,36 +239,36 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - ss
      - 125
      - corner
-     - 81.97
+     - 81.89
      - at least 60
-     - 21.97
+     - 21.89
      - dB
      - schematic
    * - psrr_100hz
      - ff
      - -40
      - corner
-     - 85.15
+     - 85.16
      - at least 60
-     - 25.15
+     - 25.16
      - dB
      - schematic
    * - psrr_100hz
      - ff
      - 27
      - corner
-     - 85.72
+     - 85.73
      - at least 60
-     - 25.72
+     - 25.73
      - dB
      - schematic
    * - psrr_100hz
      - ff
      - 125
      - corner
-     - 86.62
+     - 86.4
      - at least 60
-     - 26.62
+     - 26.4
      - dB
      - schematic
    * - psrr_100hz
@@ -278,27 +284,27 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - sf
      - 27
      - corner
-     - 77.6
+     - 77.59
      - at least 60
-     - 17.6
+     - 17.59
      - dB
      - schematic
    * - psrr_100hz
      - sf
      - 125
      - corner
-     - 81.47
+     - 81.08
      - at least 60
-     - 21.47
+     - 21.08
      - dB
      - schematic
    * - psrr_100hz
      - fs
      - -40
      - corner
-     - 83.77
+     - 83.78
      - at least 60
-     - 23.77
+     - 23.78
      - dB
      - schematic
    * - psrr_100hz
@@ -314,9 +320,9 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - fs
      - 125
      - corner
-     - 85.23
+     - 85.21
      - at least 60
-     - 25.23
+     - 25.21
      - dB
      - schematic
    * - mc_sigma_m40c
@@ -413,9 +419,9 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - tt
      - -
      - corner
-     - 0.005067
+     - 0.005066
      - at most 0.01
-     - 0.004933
+     - 0.004934
      - sigma/mean of 40 samples
      - schematic
    * - mc_sigma_125c
@@ -431,18 +437,18 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - ff
      - -
      - corner
-     - 0.004969
+     - 0.004968
      - at most 0.01
-     - 0.005031
+     - 0.005032
      - sigma/mean of 40 samples
      - schematic
    * - mc_sigma_125c
      - sf
      - -
      - corner
-     - 0.005021
+     - 0.00502
      - at most 0.01
-     - 0.004979
+     - 0.00498
      - sigma/mean of 40 samples
      - schematic
    * - mc_sigma_125c
@@ -589,20 +595,155 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - 14.4
      - deg
      - schematic
+   * - startup_settle
+     - tt
+     - -40
+     - corner
+     - 10.02
+     - at most 50
+     - 39.98
+     - us
+     - schematic
+   * - startup_settle
+     - tt
+     - 27
+     - corner
+     - 15.34
+     - at most 50
+     - 34.66
+     - us
+     - schematic
+   * - startup_settle
+     - tt
+     - 125
+     - corner
+     - 22.23
+     - at most 50
+     - 27.77
+     - us
+     - schematic
+   * - startup_settle
+     - ss
+     - -40
+     - corner
+     - 9.922
+     - at most 50
+     - 40.08
+     - us
+     - schematic
+   * - startup_settle
+     - ss
+     - 27
+     - corner
+     - 10.96
+     - at most 50
+     - 39.04
+     - us
+     - schematic
+   * - startup_settle
+     - ss
+     - 125
+     - corner
+     - 23.49
+     - at most 50
+     - 26.51
+     - us
+     - schematic
+   * - startup_settle
+     - ff
+     - -40
+     - corner
+     - 9.594
+     - at most 50
+     - 40.41
+     - us
+     - schematic
+   * - startup_settle
+     - ff
+     - 27
+     - corner
+     - 14.42
+     - at most 50
+     - 35.58
+     - us
+     - schematic
+   * - startup_settle
+     - ff
+     - 125
+     - corner
+     - 21.92
+     - at most 50
+     - 28.08
+     - us
+     - schematic
+   * - startup_settle
+     - sf
+     - -40
+     - corner
+     - 11.71
+     - at most 50
+     - 38.29
+     - us
+     - schematic
+   * - startup_settle
+     - sf
+     - 27
+     - corner
+     - 13.39
+     - at most 50
+     - 36.61
+     - us
+     - schematic
+   * - startup_settle
+     - sf
+     - 125
+     - corner
+     - 20.76
+     - at most 50
+     - 29.24
+     - us
+     - schematic
+   * - startup_settle
+     - fs
+     - -40
+     - corner
+     - 12.26
+     - at most 50
+     - 37.74
+     - us
+     - schematic
+   * - startup_settle
+     - fs
+     - 27
+     - corner
+     - 16.64
+     - at most 50
+     - 33.36
+     - us
+     - schematic
+   * - startup_settle
+     - fs
+     - 125
+     - corner
+     - 31.13
+     - at most 50
+     - 18.87
+     - us
+     - schematic
    * - line_regulation
      - tt
      - 27
      - corner
-     - 0.003545
+     - 0.003552
      - at most 0.5
-     - 0.4965
+     - 0.4964
      - %/V
      - schematic
    * - line_regulation
      - ss
      - 27
      - corner
-     - 0.003366
+     - 0.00337
      - at most 0.5
      - 0.4966
      - %/V
@@ -611,7 +752,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - ff
      - 27
      - corner
-     - 0.004108
+     - 0.004121
      - at most 0.5
      - 0.4959
      - %/V
@@ -620,7 +761,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - sf
      - 27
      - corner
-     - 0.004566
+     - 0.004587
      - at most 0.5
      - 0.4954
      - %/V
@@ -629,7 +770,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - fs
      - 27
      - corner
-     - 0.002868
+     - 0.00287
      - at most 0.5
      - 0.4971
      - %/V
@@ -638,9 +779,9 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - tt
      - -40
      - corner
-     - 42.46
+     - 42.47
      - at least 35
-     - 7.465
+     - 7.467
      - dB
      - schematic
    * - psrr_1mhz
@@ -649,16 +790,16 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - corner
      - 44.6
      - at least 35
-     - 9.599
+     - 9.603
      - dB
      - schematic
    * - psrr_1mhz
      - tt
      - 125
      - corner
-     - 46.68
+     - 46.69
      - at least 35
-     - 11.68
+     - 11.69
      - dB
      - schematic
    * - psrr_1mhz
@@ -667,7 +808,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - corner
      - 43.18
      - at least 35
-     - 8.177
+     - 8.178
      - dB
      - schematic
    * - psrr_1mhz
@@ -694,7 +835,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - corner
      - 41.42
      - at least 35
-     - 6.417
+     - 6.42
      - dB
      - schematic
    * - psrr_1mhz
@@ -703,7 +844,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - corner
      - 43.7
      - at least 35
-     - 8.697
+     - 8.702
      - dB
      - schematic
    * - psrr_1mhz
@@ -721,7 +862,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - corner
      - 41.67
      - at least 35
-     - 6.673
+     - 6.675
      - dB
      - schematic
    * - psrr_1mhz
@@ -730,7 +871,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - corner
      - 43.68
      - at least 35
-     - 8.676
+     - 8.68
      - dB
      - schematic
    * - psrr_1mhz
@@ -748,7 +889,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - corner
      - 43.04
      - at least 35
-     - 8.042
+     - 8.045
      - dB
      - schematic
    * - psrr_1mhz
@@ -764,9 +905,9 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - fs
      - 125
      - corner
-     - 47.39
+     - 47.4
      - at least 35
-     - 12.39
+     - 12.4
      - dB
      - schematic
    * - amplifier_gain
@@ -784,16 +925,16 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - corner
      - 102.2
      - at least 70
-     - 32.22
+     - 32.17
      - dB
      - schematic
    * - amplifier_gain
      - tt
      - 125
      - corner
-     - 101.4
+     - 96.56
      - at least 70
-     - 31.43
+     - 26.56
      - dB
      - schematic
    * - amplifier_gain
@@ -809,18 +950,18 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - ss
      - 27
      - corner
-     - 91.3
+     - 91.29
      - at least 70
-     - 21.3
+     - 21.29
      - dB
      - schematic
    * - amplifier_gain
      - ss
      - 125
      - corner
-     - 95.02
+     - 93.06
      - at least 70
-     - 25.02
+     - 23.06
      - dB
      - schematic
    * - amplifier_gain
@@ -836,18 +977,18 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - ff
      - 27
      - corner
-     - 106.3
+     - 106.1
      - at least 70
-     - 36.29
+     - 36.14
      - dB
      - schematic
    * - amplifier_gain
      - ff
      - 125
      - corner
-     - 103.5
+     - 96.26
      - at least 70
-     - 33.47
+     - 26.26
      - dB
      - schematic
    * - amplifier_gain
@@ -863,18 +1004,18 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - sf
      - 27
      - corner
-     - 87.96
+     - 87.93
      - at least 70
-     - 17.96
+     - 17.93
      - dB
      - schematic
    * - amplifier_gain
      - sf
      - 125
      - corner
-     - 92.4
+     - 88.13
      - at least 70
-     - 22.4
+     - 18.13
      - dB
      - schematic
    * - amplifier_gain
@@ -892,17 +1033,152 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - corner
      - 107.4
      - at least 70
-     - 37.4
+     - 37.38
      - dB
      - schematic
    * - amplifier_gain
      - fs
      - 125
      - corner
-     - 104.5
+     - 101.5
      - at least 70
-     - 34.5
+     - 31.45
      - dB
+     - schematic
+   * - shifter_delay
+     - tt
+     - -40
+     - corner
+     - 2.108
+     - at most 5
+     - 2.892
+     - ns
+     - schematic
+   * - shifter_delay
+     - tt
+     - 27
+     - corner
+     - 2.501
+     - at most 5
+     - 2.499
+     - ns
+     - schematic
+   * - shifter_delay
+     - tt
+     - 125
+     - corner
+     - 3.036
+     - at most 5
+     - 1.964
+     - ns
+     - schematic
+   * - shifter_delay
+     - ss
+     - -40
+     - corner
+     - 2.78
+     - at most 5
+     - 2.22
+     - ns
+     - schematic
+   * - shifter_delay
+     - ss
+     - 27
+     - corner
+     - 3.267
+     - at most 5
+     - 1.733
+     - ns
+     - schematic
+   * - shifter_delay
+     - ss
+     - 125
+     - corner
+     - 3.854
+     - at most 5
+     - 1.146
+     - ns
+     - schematic
+   * - shifter_delay
+     - ff
+     - -40
+     - corner
+     - 1.671
+     - at most 5
+     - 3.329
+     - ns
+     - schematic
+   * - shifter_delay
+     - ff
+     - 27
+     - corner
+     - 2.011
+     - at most 5
+     - 2.989
+     - ns
+     - schematic
+   * - shifter_delay
+     - ff
+     - 125
+     - corner
+     - 2.457
+     - at most 5
+     - 2.543
+     - ns
+     - schematic
+   * - shifter_delay
+     - sf
+     - -40
+     - corner
+     - 2.377
+     - at most 5
+     - 2.623
+     - ns
+     - schematic
+   * - shifter_delay
+     - sf
+     - 27
+     - corner
+     - 2.77
+     - at most 5
+     - 2.23
+     - ns
+     - schematic
+   * - shifter_delay
+     - sf
+     - 125
+     - corner
+     - 3.275
+     - at most 5
+     - 1.725
+     - ns
+     - schematic
+   * - shifter_delay
+     - fs
+     - -40
+     - corner
+     - 1.991
+     - at most 5
+     - 3.009
+     - ns
+     - schematic
+   * - shifter_delay
+     - fs
+     - 27
+     - corner
+     - 2.414
+     - at most 5
+     - 2.586
+     - ns
+     - schematic
+   * - shifter_delay
+     - fs
+     - 125
+     - corner
+     - 2.95
+     - at most 5
+     - 2.05
+     - ns
      - schematic
    * - mirror_saturation
      - tt
@@ -1135,7 +1411,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - 3.0
      - 0.5855
      - at most 10
-     - 9.414
+     - 9.415
      - %
      - schematic
    * - amp_bias_ratio
@@ -1169,7 +1445,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - sf
      - 125
      - 3.0
-     - 0.6753
+     - 0.6752
      - at most 10
      - 9.325
      - %
@@ -1178,7 +1454,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - sf
      - 125
      - 3.6
-     - 0.6642
+     - 0.6641
      - at most 10
      - 9.336
      - %
@@ -1205,7 +1481,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - fs
      - 125
      - 3.0
-     - 0.4808
+     - 0.4805
      - at most 10
      - 9.519
      - %
@@ -1214,7 +1490,7 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - fs
      - 125
      - 3.6
-     - 0.3192
+     - 0.3185
      - at most 10
      - 9.681
      - %
@@ -1263,6 +1539,681 @@ psrr_1mhz and amplifier_gain are stretch rows, which gate nothing.
      - at least 1
      - 0
      - 
+     - schematic
+   * - startup_offset
+     - tt vos=-0.01
+     - -40
+     - corner
+     - 6.665
+     - at most 50
+     - 43.33
+     - us
+     - schematic
+   * - startup_offset
+     - tt vos=0.01
+     - -40
+     - corner
+     - 11.79
+     - at most 50
+     - 38.21
+     - us
+     - schematic
+   * - startup_offset
+     - tt vos=-0.01
+     - 125
+     - corner
+     - 20.57
+     - at most 50
+     - 29.43
+     - us
+     - schematic
+   * - startup_offset
+     - tt vos=0.01
+     - 125
+     - corner
+     - 24.29
+     - at most 50
+     - 25.71
+     - us
+     - schematic
+   * - startup_offset
+     - ss vos=-0.01
+     - -40
+     - corner
+     - 10.04
+     - at most 50
+     - 39.96
+     - us
+     - schematic
+   * - startup_offset
+     - ss vos=0.01
+     - -40
+     - corner
+     - 9.866
+     - at most 50
+     - 40.13
+     - us
+     - schematic
+   * - startup_offset
+     - ss vos=-0.01
+     - 125
+     - corner
+     - 21.36
+     - at most 50
+     - 28.64
+     - us
+     - schematic
+   * - startup_offset
+     - ss vos=0.01
+     - 125
+     - corner
+     - 25.81
+     - at most 50
+     - 24.19
+     - us
+     - schematic
+   * - startup_offset
+     - ff vos=-0.01
+     - -40
+     - corner
+     - 8.662
+     - at most 50
+     - 41.34
+     - us
+     - schematic
+   * - startup_offset
+     - ff vos=0.01
+     - -40
+     - corner
+     - 10.84
+     - at most 50
+     - 39.16
+     - us
+     - schematic
+   * - startup_offset
+     - ff vos=-0.01
+     - 125
+     - corner
+     - 20.25
+     - at most 50
+     - 29.75
+     - us
+     - schematic
+   * - startup_offset
+     - ff vos=0.01
+     - 125
+     - corner
+     - 23.84
+     - at most 50
+     - 26.16
+     - us
+     - schematic
+   * - startup_offset
+     - sf vos=-0.01
+     - -40
+     - corner
+     - 10.05
+     - at most 50
+     - 39.95
+     - us
+     - schematic
+   * - startup_offset
+     - sf vos=0.01
+     - -40
+     - corner
+     - 13.3
+     - at most 50
+     - 36.7
+     - us
+     - schematic
+   * - startup_offset
+     - sf vos=-0.01
+     - 125
+     - corner
+     - 18.93
+     - at most 50
+     - 31.07
+     - us
+     - schematic
+   * - startup_offset
+     - sf vos=0.01
+     - 125
+     - corner
+     - 22.87
+     - at most 50
+     - 27.13
+     - us
+     - schematic
+   * - startup_offset
+     - fs vos=-0.01
+     - -40
+     - corner
+     - 10.84
+     - at most 50
+     - 39.16
+     - us
+     - schematic
+   * - startup_offset
+     - fs vos=0.01
+     - -40
+     - corner
+     - 13.76
+     - at most 50
+     - 36.24
+     - us
+     - schematic
+   * - startup_offset
+     - fs vos=-0.01
+     - 125
+     - corner
+     - 24.85
+     - at most 50
+     - 25.15
+     - us
+     - schematic
+   * - startup_offset
+     - fs vos=0.01
+     - 125
+     - corner
+     - 33.25
+     - at most 50
+     - 16.75
+     - us
+     - schematic
+   * - startup_current
+     - tt
+     - -40
+     - corner
+     - 7.797e-08
+     - at most 1
+     - 1
+     - %
+     - schematic
+   * - startup_current
+     - tt
+     - 27
+     - corner
+     - 1.565e-05
+     - at most 1
+     - 1
+     - %
+     - schematic
+   * - startup_current
+     - tt
+     - 125
+     - corner
+     - 0.001633
+     - at most 1
+     - 0.9984
+     - %
+     - schematic
+   * - startup_current
+     - ss
+     - -40
+     - corner
+     - 1.729e-08
+     - at most 1
+     - 1
+     - %
+     - schematic
+   * - startup_current
+     - ss
+     - 27
+     - corner
+     - 6.937e-06
+     - at most 1
+     - 1
+     - %
+     - schematic
+   * - startup_current
+     - ss
+     - 125
+     - corner
+     - 0.001056
+     - at most 1
+     - 0.9989
+     - %
+     - schematic
+   * - startup_current
+     - ff
+     - -40
+     - corner
+     - 3.285e-07
+     - at most 1
+     - 1
+     - %
+     - schematic
+   * - startup_current
+     - ff
+     - 27
+     - corner
+     - 3.267e-05
+     - at most 1
+     - 1
+     - %
+     - schematic
+   * - startup_current
+     - ff
+     - 125
+     - corner
+     - 0.002433
+     - at most 1
+     - 0.9976
+     - %
+     - schematic
+   * - startup_current
+     - sf
+     - -40
+     - corner
+     - 3.749e-07
+     - at most 1
+     - 1
+     - %
+     - schematic
+   * - startup_current
+     - sf
+     - 27
+     - corner
+     - 5.272e-05
+     - at most 1
+     - 0.9999
+     - %
+     - schematic
+   * - startup_current
+     - sf
+     - 125
+     - corner
+     - 0.00388
+     - at most 1
+     - 0.9961
+     - %
+     - schematic
+   * - startup_current
+     - fs
+     - -40
+     - corner
+     - 1.471e-08
+     - at most 1
+     - 1
+     - %
+     - schematic
+   * - startup_current
+     - fs
+     - 27
+     - corner
+     - 3.927e-06
+     - at most 1
+     - 1
+     - %
+     - schematic
+   * - startup_current
+     - fs
+     - 125
+     - corner
+     - 0.0006391
+     - at most 1
+     - 0.9994
+     - %
+     - schematic
+   * - vccd_loss
+     - tt
+     - -40
+     - corner
+     - 1.042
+     - at most 20
+     - 18.96
+     - us
+     - schematic
+   * - vccd_loss
+     - tt
+     - 125
+     - corner
+     - 1.437
+     - at most 20
+     - 18.56
+     - us
+     - schematic
+   * - vccd_loss
+     - ss
+     - -40
+     - corner
+     - 1.076
+     - at most 20
+     - 18.92
+     - us
+     - schematic
+   * - vccd_loss
+     - ss
+     - 125
+     - corner
+     - 1.395
+     - at most 20
+     - 18.6
+     - us
+     - schematic
+   * - vccd_loss
+     - ff
+     - -40
+     - corner
+     - 1.185
+     - at most 20
+     - 18.82
+     - us
+     - schematic
+   * - vccd_loss
+     - ff
+     - 125
+     - corner
+     - 1.335
+     - at most 20
+     - 18.67
+     - us
+     - schematic
+   * - vccd_loss
+     - sf
+     - -40
+     - corner
+     - 1.324
+     - at most 20
+     - 18.68
+     - us
+     - schematic
+   * - vccd_loss
+     - sf
+     - 125
+     - corner
+     - 1.454
+     - at most 20
+     - 18.55
+     - us
+     - schematic
+   * - vccd_loss
+     - fs
+     - -40
+     - corner
+     - 1.042
+     - at most 20
+     - 18.96
+     - us
+     - schematic
+   * - vccd_loss
+     - fs
+     - 125
+     - corner
+     - 1.065
+     - at most 20
+     - 18.94
+     - us
+     - schematic
+   * - vccd_loss_disabled_idd
+     - tt
+     - 125
+     - corner
+     - 0.1571
+     - at most 1
+     - 0.8429
+     - uA
+     - schematic
+   * - vccd_loss_disabled_idd
+     - ss
+     - 125
+     - corner
+     - 0.1093
+     - at most 1
+     - 0.8907
+     - uA
+     - schematic
+   * - vccd_loss_disabled_idd
+     - ff
+     - 125
+     - corner
+     - 0.2175
+     - at most 1
+     - 0.7825
+     - uA
+     - schematic
+   * - vccd_loss_disabled_idd
+     - sf
+     - 125
+     - corner
+     - 0.1218
+     - at most 1
+     - 0.8782
+     - uA
+     - schematic
+   * - vccd_loss_disabled_idd
+     - fs
+     - 125
+     - corner
+     - 0.2025
+     - at most 1
+     - 0.7975
+     - uA
+     - schematic
+   * - vccd_loss_disabled_vref
+     - tt
+     - 125
+     - corner
+     - 9.464e-05
+     - at most 50
+     - 50
+     - mV
+     - schematic
+   * - vccd_loss_disabled_vref
+     - ss
+     - 125
+     - corner
+     - 9.723e-05
+     - at most 50
+     - 50
+     - mV
+     - schematic
+   * - vccd_loss_disabled_vref
+     - ff
+     - 125
+     - corner
+     - 9.278e-05
+     - at most 50
+     - 50
+     - mV
+     - schematic
+   * - vccd_loss_disabled_vref
+     - sf
+     - 125
+     - corner
+     - 8.824e-05
+     - at most 50
+     - 50
+     - mV
+     - schematic
+   * - vccd_loss_disabled_vref
+     - fs
+     - 125
+     - corner
+     - 0.0001013
+     - at most 50
+     - 50
+     - mV
+     - schematic
+   * - vccd_absent_powerup_idd
+     - tt
+     - -40
+     - corner
+     - 0.19
+     - at most 1
+     - 0.81
+     - uA
+     - schematic
+   * - vccd_absent_powerup_idd
+     - tt
+     - 125
+     - corner
+     - 0.1452
+     - at most 1
+     - 0.8548
+     - uA
+     - schematic
+   * - vccd_absent_powerup_idd
+     - ss
+     - -40
+     - corner
+     - 0.1826
+     - at most 1
+     - 0.8174
+     - uA
+     - schematic
+   * - vccd_absent_powerup_idd
+     - ss
+     - 125
+     - corner
+     - 0.1355
+     - at most 1
+     - 0.8645
+     - uA
+     - schematic
+   * - vccd_absent_powerup_idd
+     - ff
+     - -40
+     - corner
+     - 0.199
+     - at most 1
+     - 0.801
+     - uA
+     - schematic
+   * - vccd_absent_powerup_idd
+     - ff
+     - 125
+     - corner
+     - 0.166
+     - at most 1
+     - 0.834
+     - uA
+     - schematic
+   * - vccd_absent_powerup_idd
+     - sf
+     - -40
+     - corner
+     - 0.1951
+     - at most 1
+     - 0.8049
+     - uA
+     - schematic
+   * - vccd_absent_powerup_idd
+     - sf
+     - 125
+     - corner
+     - 0.1414
+     - at most 1
+     - 0.8586
+     - uA
+     - schematic
+   * - vccd_absent_powerup_idd
+     - fs
+     - -40
+     - corner
+     - 0.1881
+     - at most 1
+     - 0.8119
+     - uA
+     - schematic
+   * - vccd_absent_powerup_idd
+     - fs
+     - 125
+     - corner
+     - 0.1494
+     - at most 1
+     - 0.8506
+     - uA
+     - schematic
+   * - vccd_absent_powerup_vref
+     - tt
+     - -40
+     - corner
+     - 0.5244
+     - at most 50
+     - 49.48
+     - mV
+     - schematic
+   * - vccd_absent_powerup_vref
+     - tt
+     - 125
+     - corner
+     - 0.4393
+     - at most 50
+     - 49.56
+     - mV
+     - schematic
+   * - vccd_absent_powerup_vref
+     - ss
+     - -40
+     - corner
+     - 0.507
+     - at most 50
+     - 49.49
+     - mV
+     - schematic
+   * - vccd_absent_powerup_vref
+     - ss
+     - 125
+     - corner
+     - 0.4318
+     - at most 50
+     - 49.57
+     - mV
+     - schematic
+   * - vccd_absent_powerup_vref
+     - ff
+     - -40
+     - corner
+     - 0.5058
+     - at most 50
+     - 49.49
+     - mV
+     - schematic
+   * - vccd_absent_powerup_vref
+     - ff
+     - 125
+     - corner
+     - 0.4357
+     - at most 50
+     - 49.56
+     - mV
+     - schematic
+   * - vccd_absent_powerup_vref
+     - sf
+     - -40
+     - corner
+     - 0.4958
+     - at most 50
+     - 49.5
+     - mV
+     - schematic
+   * - vccd_absent_powerup_vref
+     - sf
+     - 125
+     - corner
+     - 0.4085
+     - at most 50
+     - 49.59
+     - mV
+     - schematic
+   * - vccd_absent_powerup_vref
+     - fs
+     - -40
+     - corner
+     - 0.5427
+     - at most 50
+     - 49.46
+     - mV
+     - schematic
+   * - vccd_absent_powerup_vref
+     - fs
+     - 125
+     - corner
+     - 0.4628
+     - at most 50
+     - 49.54
+     - mV
      - schematic
 
 3 Loop
@@ -1808,16 +2759,383 @@ resistor unit 38.2 ohm against 37.8 ohm, and the PNP unit's VBE 0.073 mV at
 prediction leaves out, makes up most of the difference, and the PNP gives
 0.054 % of VREF in all.
 
-6 Not run
-=========
+6 Start-up
+==========
 
-The startup and shifter benches are not built, so their rows stand in
-signoff/pending. No layout exists, so every extracted item is open, and the
-sigma figures leave out the wiring and gradients across the die. The amp,
-iq and sens benches read device currents and sensitivities by their
-schematic names, which the extracted netlist renumbers. The resistor body's
-temperature coefficient is absent from these figures, because ngspice-45
-drops it ("Yucca Bandgap Design Review", Section 7, case T1). The mismatch
-figures hold only what the kit's combined models vary (Section 5.6), and
-the Monte Carlo ran at the five locked corners only, not at the corner
-crossings.
+6.1 Benches
+-----------
+
+The startup bench ramps VDDA from 0 V in 10 us with VCCD present and EN
+asserted and runs the transient to 200 us. settle_us runs from the end of
+the ramp until VREF stays within 1 % of the enabled operating point of the
+same corner and temperature, which the bench solves first from the node
+set of the conducting state (once more with gmin at 1e-15 when the first
+solution lies outside it). The bench prints 200 unless that point's VREF
+lies within 20 % of 0.6 V with at least half of VT ln 8 across R3, and 200
+when VREF at 200 us lies more than 1 % from it ("Yucca Bandgap Design
+Review", cases R1 and D2). The crossing of the 1 % band is interpolated
+between time points. The transient steps at 0.25 us at most; one that ends
+with VREF more than 1 % above its operating point is run once more at
+0.1 us (case S2 of the review), and the bench prints how many transients
+it ran. In the benches that ramp VDDA the IBIAS load is held at 1.0 V at
+full supply and at the same share of VDDA below it (case S5).
+
+The startup_offset bench is the same with the core and the amplifier split
+and a source of 10 mV, of either sign, between VY and the amplifier's
+non-inverting input, run at -40 C, where the review's failing case lies,
+and at 125 C, where the start-up settles slowest. A positive vos holds VY
+10 mV under VX, nearer the diodes-off band.
+
+At 0.25 us steps the bench read 31.13 us at fs, 125 C. Probes of drafts of
+the bench, with the IBIAS load at 1.0 V from the start, read 30.70 us there
+at 0.1 us steps without the interpolation, and 30.72 and 30.10 us at 0.5
+and 1 us steps with it.
+
+6.2 Figures
+-----------
+
+settle_us of the start-up run, in us, against the limit of 50 us. Every run
+took one transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - startup, -40 C
+     - startup, 27 C
+     - startup, 125 C
+     - startup_offset, -40 C, -10 mV
+     - startup_offset, -40 C, +10 mV
+     - startup_offset, 125 C, -10 mV
+     - startup_offset, 125 C, +10 mV
+   * - tt
+     - 10.02
+     - 15.34
+     - 22.23
+     - 6.67
+     - 11.79
+     - 20.57
+     - 24.29
+   * - ss
+     - 9.92
+     - 10.96
+     - 23.49
+     - 10.04
+     - 9.87
+     - 21.36
+     - 25.81
+   * - ff
+     - 9.59
+     - 14.42
+     - 21.92
+     - 8.66
+     - 10.84
+     - 20.25
+     - 23.84
+   * - sf
+     - 11.71
+     - 13.39
+     - 20.76
+     - 10.05
+     - 13.30
+     - 18.93
+     - 22.87
+   * - fs
+     - 12.26
+     - 16.64
+     - 31.13
+     - 10.84
+     - 13.76
+     - 24.85
+     - 33.25
+
+The start-up settles slowest at 125 C and at fs. With 10 mV at the input
+the reference point moves by about 10 % (VREF 0.547 to 0.550 V at +10 mV,
+0.664 to 0.667 V at -10 mV), inside the 20 % window, and the drop across R3
+stays above its floor at -40 C (31.5 to 31.6 mV at +10 mV against
+20.9 mV).
+
+6.3 Mismatch
+------------
+
+``make startup_mc`` ran the startup bench with 40 fixed-seed mismatch
+samples at ss and fs, -40 C ("Yucca Bandgap Design Review", finding R1) on
+the tree of commit b1476ee (8 cores). Every sample settled in one
+transient: 9.82 to 10.20 us at ss (sigma 0.08 us) and 11.92 to 12.55 us at
+fs (sigma 0.16 us), with reference points from 0.600 to 0.616 V and drops
+across R3 from 41.0 to 43.1 mV. The kit's mismatch models leave the PNP's
+ngspice set and the threshold of pfet_g5v0d10v5 in libs.tech/ngspice out,
+so this spread is optimistic, as is that of Section 5.
+
+6.4 Start-up current
+--------------------
+
+The iq bench prints the drain current of the start-up pull-down MSU at the
+operating point (startup_na) and the emitter current of Q1 (ptat_ua), which
+equals the PTAT current with VX at VY and R1 equal to R2. The own row
+startup_current bounds their ratio at 1 % at every corner and temperature.
+The start-up run read at most 0.0039 % (102 pA against 2.63 uA, sf,
+125 C). Held against the drop across R3 over R3 from the kit's equations
+(a 2.85 x 3.8 um unit of 2677.7 ohm of body and two heads of 44.77 ohm at
+25 C, whose tc1 and tc2 ngspice applies, ten units), the PTAT current at
+tt is 1.9675 uA at 27 C and 2.631 uA at 125 C, where the bench reads
+1.9681 and 2.632 uA.
+
+6.5 Sizing of the start-up
+--------------------------
+
+The issue that ordered the bench named fs, 3.6 V, 125 C as a point where an
+earlier transient probe had stopped with "timestep too small" (case T3 of
+the review). That point was run first, on the start-up of commit de41ce2 (MSU
+1/20 um) and on the new one (2/2 um), with the VDDA ramp
+and with EN stepped at 10 us: no run stopped, and the old size settled in
+89.2 and 94.4 us, the new one in 30.7 and 32.7 us (probes of drafts of the
+bench at 0.1 us steps, case S1 of the review). The old pull-down released
+the loop at about half its current, before the amplifier's sink bias had
+charged, and the amplifier then left GATE floating for about 45 us.
+
+7 Enable and VCCD
+=================
+
+Three benches hold the VCCD-present detector of the level shifter
+("Yucca Bandgap Design Review", findings R5 and D1).
+
+vccd_loss runs an enabled block at its operating point until VCCD and EN
+ramp to 0 V from 10 to 11 us. off_us runs from the start of the ramp until
+the VDDA current stays under 1 uA and VREF under 50 mV to the end of the
+100 us transient; the bench prints 100 when the block is not enabled and
+conducting before the ramp or has not turned off by 100 us. The finding
+names ss at -40 C and ff at 125 C; the row vccd_loss runs both
+temperatures at every corner.
+
+vccd_loss_disabled holds a disabled block that loses VCCD at 10 us for
+1 ms at 125 C and prints the greatest VDDA current and VREF.
+
+vccd_absent_powerup holds VCCD and EN at 0 V while VDDA rises. A 100 us
+ramp gives the current at every level with about 0.15 uA of charging
+current; a 10 us ramp held to 1 ms gives the current from 1 us after its
+end, and its charging current during the ramp (1.2 to 1.9 uA, about 4 pF of
+the block) is printed apart and not judged. The current is read as its
+mean over each 1 us, because at 125 C and VDDA near 15 mV the solver rings
+by tens of uA for tens of ps on floating nodes (case S3 of the review).
+The rows run at -40 C, where the detector's pull-up is weakest, and at
+125 C, where leakage is greatest.
+
+Figures of the start-up run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vccd_loss, -40 C (us)
+     - vccd_loss, 125 C (us)
+     - vccd_loss_disabled, 125 C, IDD (uA)
+     - vccd_absent_powerup, -40 C, IDD (uA)
+     - vccd_absent_powerup, 125 C, IDD (uA)
+     - vccd_absent_powerup, -40 C, VREF (mV)
+     - vccd_absent_powerup, 125 C, VREF (mV)
+   * - tt
+     - 1.04
+     - 1.44
+     - 0.157
+     - 0.190
+     - 0.145
+     - 0.524
+     - 0.439
+   * - ss
+     - 1.08
+     - 1.40
+     - 0.109
+     - 0.183
+     - 0.135
+     - 0.507
+     - 0.432
+   * - ff
+     - 1.18
+     - 1.33
+     - 0.217
+     - 0.199
+     - 0.166
+     - 0.506
+     - 0.436
+   * - sf
+     - 1.32
+     - 1.45
+     - 0.122
+     - 0.195
+     - 0.141
+     - 0.496
+     - 0.409
+   * - fs
+     - 1.04
+     - 1.06
+     - 0.202
+     - 0.188
+     - 0.149
+     - 0.543
+     - 0.463
+
+The limits are 20 us, 1 uA and 50 mV. VREF of the disabled block that
+loses VCCD stays under 0.11 uV. In vccd_absent_powerup the greatest current
+is the 100 us ramp's, nearly all of it charging current, and after the 10 us
+ramp the block draws at most 0.041 uA (sf, 125 C). EN_HV rises to at most
+0.80 V during the ramp (fs, -40 C) and falls back to 0 V.
+
+8 Level shifter
+===============
+
+The shifter bench steps EN on the whole block, so that the shifter drives
+the gates it drives in use, rising at 100 ns and falling at 1.1 us, each in
+100 ps. It times both outputs on both edges, from EN at 50 % of VCCD to the
+output at 50 % of VDDA, and delay_ns is the worst of the four. The slower
+output of each edge is the one whose latch node a PMOS load pulls up.
+Figures of the start-up run, in ns, against the stretch limit of 5 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 2.11
+     - 2.50
+     - 3.04
+   * - ss
+     - 2.78
+     - 3.27
+     - 3.85
+   * - ff
+     - 1.67
+     - 2.01
+     - 2.46
+   * - sf
+     - 2.38
+     - 2.77
+     - 3.27
+   * - fs
+     - 1.99
+     - 2.41
+     - 2.95
+
+The locked fs corner (3.6 V, VCCD 1.62 V) at -40 C, the hardest point for
+the pull-downs, switches in 1.99 ns. The loads were 0.42/8 um before this
+issue, with 5.10 ns at tt, -40 C (probe, case S4 of the review).
+
+9 Corner crossings
+==================
+
+The corner crossings of the plan ("Yucca Bandgap Architecture", Section 13)
+were run once outside CI by ``make crossings`` on the tree of commit
+ba921f2 (8 cores). signoff/crossings.toml adds them as corners to the
+block's configuration, for ``signoff sim`` only: x_slow_cold is ss with
+high passives at 3.0 V, VCCD 1.62 V and -40 C; x_fast_hot_low is ff with
+high passives at 3.0 V, VCCD 1.62 V and 125 C; x_ss_low_passives is ss with
+low passives at 3.0 V and VCCD 1.62 V, and x_ff_high_passives ff with high
+passives at 3.6 V and VCCD 1.98 V, both at -40, 27 and 125 C; x_shifter_fs
+is the locked fs corner (3.6 V, VCCD 1.62 V) at -40 C. Each ran the iq,
+amp, loop, startup, shifter and vccd_loss benches at its temperatures and
+the tc bench over -40 to 125 C; x_shifter_fs ran the shifter bench only.
+supply_current and amp_bias_ratio keep the supplies of their own rows
+(3.3 V, and 3.0 and 3.6 V). The table gives the worst figure of each row
+over the temperatures run; build/crossings/summary.txt holds every line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - x_slow_cold
+     - x_fast_hot_low
+     - x_ss_low_passives
+     - x_ff_high_passives
+     - Limit
+   * - tc_ppm (ppm/C)
+     - 34.76
+     - 34.16
+     - 32.08
+     - 33.94
+     - at most 60
+   * - supply_current (uA)
+     - 20.39
+     - 20.28
+     - 27.29
+     - 20.57
+     - at most 30
+   * - mirror_saturation (mV)
+     - 250.3
+     - 573.2
+     - 163.1
+     - 843.3
+     - at least 50
+   * - startup_current (%)
+     - 1.7e-8
+     - 0.0029
+     - 0.00078
+     - 0.0033
+     - at most 1
+   * - amp_bias_ratio (%)
+     - 2.15
+     - 1.02
+     - 1.54
+     - 2.71
+     - at most 10
+   * - phase_margin (deg)
+     - 70.50
+     - 74.29
+     - 71.16
+     - 70.50
+     - at least 60
+   * - startup_settle (us)
+     - 9.92
+     - 23.79
+     - 14.95
+     - 24.65
+     - at most 50
+   * - vccd_loss (us)
+     - 1.08
+     - 1.43
+     - 1.31
+     - 1.42
+     - at most 20
+   * - amplifier_gain (dB, stretch)
+     - 87.06
+     - 92.68
+     - 69.71
+     - 94.81
+     - at least 70
+   * - shifter_delay (ns, stretch)
+     - 2.78
+     - 3.10
+     - 3.86
+     - 2.46
+     - at most 5
+
+At x_shifter_fs the shifter's delay is 1.99 ns, the slower latch node of
+the EN rising edge; the pull-downs flip the latch there as at every other
+point.
+
+One figure breaks its row: the stretch row amplifier_gain reads 69.71 dB at
+x_ss_low_passives and -40 C. The low passives raise every current of the
+slow devices, GATE sits lower, and the NMOS cascode MCB comes nearer to
+triode ("Yucca Bandgap Design Review", case MC5). The row is a stretch row,
+and its fix, a VCN of its own, changes the amplifier's bias, which the
+study takes up with the other amplifier sizes. It stands in signoff/pending
+with its figure.
+
+10 Not run
+==========
+
+No layout exists, so every extracted item is open, and the sigma figures
+leave out the wiring and gradients across the die. The amp, iq and sens
+benches read device currents and sensitivities by their schematic names,
+which the extracted netlist renumbers. The resistor body's temperature
+coefficient is absent from these figures, because ngspice-45 drops it on
+the kit's combined model set ("Yucca Bandgap Design Review", Section 7,
+case T1). The mismatch figures hold only what the kit's combined models
+vary (Section 5.6). The Monte Carlo ran at the five locked corners only,
+not at the corner crossings, and the start-up's at ss and fs, -40 C only.
+The crossings ran on the benches of Section 9 only, not on psrr, line, mc
+or the VCCD-absent and disabled benches. No bench steps EN on a powered
+block to time the enable itself; the probes of Section 6.5 did at fs,
+125 C only.
