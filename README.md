@@ -22,7 +22,9 @@ capacitor arrays, and via stacks and wires from li to met4, each catalogued at
 the block's size and at one more. Its datasheet is doc/primitives.rst. The
 four cells of the block have schematics, rendered from one sizing file
 (design/sizing.toml) through Jinja2 templates, and the tc, iq, psrr, line,
-amp, loop and mc benches hold them at the five corners (doc/schematic.rst).
+amp, loop, mc, startup, startup_offset, vccd_loss, vccd_loss_disabled,
+vccd_absent_powerup and shifter benches hold them at the five corners
+(doc/schematic.rst).
 The mc bench runs 40 mismatch samples at each corner, and the sens bench
 gives the sensitivity of VREF to each matched group, from which
 `python -m yucca.characterise mismatch` predicts the spread. The block has
@@ -58,9 +60,13 @@ Both commands do all of the set-up on a fresh machine, including the venv in
 
 Other targets are `make layouts`, `make netlists`, `make checks`,
 `make pending`, `make bode`, which redraws the loop's Bode plot of
-doc/schematic.rst, and `make mc500`, which runs the mc bench with 500
+doc/schematic.rst, `make mc500`, which runs the mc bench with 500
 samples at tt and ss and writes the spread against its prediction into
-doc/schematic.rst. `make mc500` is not part of `make test`. .ci/run
+doc/schematic.rst, `make crossings`, which runs the corner crossings of
+signoff/crossings.toml on the iq, amp, loop, startup, shifter, vccd_loss
+and tc benches into build/crossings, and `make startup_mc`, which runs the
+startup bench with 40 mismatch samples at ss and fs, -40 C. None of these
+three is part of `make test`. .ci/run
 installs the system packages it needs, runs `make test` and prints
 signoff/pending.
 
@@ -86,17 +92,21 @@ never committed, nor are GDS, waveforms or extraction output.
 
 The primitives are judged by `signoff run signoff/primitives.toml` and the
 block by `signoff run signoff/bandgap.toml`. In the run of `make test` of
-2026-12-25 by .ci/run on a clean clone of main, neither ended at SIGNOFF
+2026-12-26 by .ci/run on a clean clone of main, neither ended at SIGNOFF
 PASS.
 
 The block ends at SIGNOFF OPEN. Its schematic items of tc_ppm,
 supply_current, psrr_100hz, phase_margin, mc_sigma_m40c, mc_sigma_27c,
-mc_sigma_125c and the own rows mirror_saturation, amp_bias_ratio and
-mc_conducting pass at all five corners and every temperature of their rows.
-The fault pnp_array_1to1 is caught by spec:tc_ppm and the fault
-amp_pair_minimum by spec:mc_sigma_27c. Every extracted item
-waits for the layout, and the rows whose benches are not built yet stay
-open. The kit's xhigh_po body loses its temperature coefficient in
+mc_sigma_125c, startup_settle and the own rows mirror_saturation,
+amp_bias_ratio, mc_conducting, startup_offset, startup_current, vccd_loss,
+vccd_loss_disabled_idd, vccd_loss_disabled_vref, vccd_absent_powerup_idd
+and vccd_absent_powerup_vref pass at all five corners and every
+temperature of their rows, and the stretch row shifter_delay is met there.
+The fault pnp_array_1to1 is caught by spec:tc_ppm, the fault
+amp_pair_minimum by spec:mc_sigma_27c and the fault startup_gate_vss by
+spec:startup_settle. Every extracted item waits for the layout. One corner
+crossing, run outside CI, leaves the stretch row amplifier_gain at
+69.71 dB, which signoff/pending lists. The kit's xhigh_po body loses its temperature coefficient in
 ngspice-45 here, so the signed-off TC is that of flat resistor bodies, which
 signoff/pending states.
 
@@ -123,9 +133,17 @@ of them with taskset.
 | 2026-12-25 | block schematics from the sizing file, tc and iq benches, issue 7 | 283 s | 588 s | primitives 38 s / 94 s, block 171 s / 420 s |
 | 2026-12-25 | psrr, line, amp and loop benches, amplifier resized, issue 8 | 482 s | 1163 s | primitives 46 s / 101 s, block 271 s / 856 s |
 | 2026-12-25 | mc bench at five corners, amplifier and core mirror sized for offset, issue 14 | 993 s | 2206 s | primitives 35 s / 78 s, block 492 s / 1626 s |
+| 2026-12-26 | start-up, enable, VCCD and shifter benches, issue 15 | 1187 s | 2923 s | primitives 38 s / 80 s, block 940 s / 2537 s |
 
 In the landing of issue 14, pytest took 446 s on 8 cores and 480 s on 2,
 most of it in the block's bench tests, which run one ngspice at a time. The
 2-core run was made at commit ac69fd8 and the 8-core run at 871e184, which
 differs from it in documents, bench comments and the shared arguments of
 the mismatch commands with their tests.
+
+In the landing of issue 15, pytest took 189 s on 8 cores and 281 s on 2,
+after the test of the line bench on a disabled block dropped the bench's
+tight tolerances (318 s to 12 s), and the block's faults took 465 s of its
+940 s on 8 cores and 863 s of its 2537 s on 2. The 2-core run was made at
+commit b1476ee and the 8-core run at 872845c, which differs from it in
+documents and the comments of design/sizing.toml.
