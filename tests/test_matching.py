@@ -2,11 +2,13 @@
 # test_matching.py  Common centroid, dummy and PNP centre checks
 # ----------------------------------------------------------------------------
 
+import klayout.db as db
 import pytest
 
 from tests.cases import device_cases as cases
+from tests.cases import orientation_cases
 from yucca.checks import CheckError
-from yucca.checks.connect import Netlist
+from yucca.checks.connect import X, Y, Netlist
 from yucca.checks.gds import Drawing
 from yucca.checks.matching import check_centre, check_centroid, check_dummies
 
@@ -118,7 +120,7 @@ def test_mos_row_with_dummies_passes(tmp_path):
     result = check_dummies(traced(tmp_path, case))
     # two rows of four, dummies at both ends of each: 2 rows, 4 dummies
     assert [len(row) for row in result.rows] == [4, 4]
-    assert result.summary == "2 rows, 4 dummies"
+    assert result.summary == "2 rows along x, 4 dummies"
     assert result.passed, result.faults
 
 
@@ -129,8 +131,7 @@ def test_missing_dummy_at_either_end_fails(tmp_path, end):
     case.side = "above"
     mos_row(case, 10000, left_dummy=end != "left", right_dummy=end != "right")
     result = check_dummies(traced(tmp_path, case))
-    assert len(result.faults) == 1
-    assert f"y 10.000 um has no dummy at its {end} end" in result.faults[0]
+    assert result.faults == [f"mos row along x at y 10.000 um has no dummy at its {end} end"]
 
 
 def test_mos_with_drain_apart_is_no_dummy(tmp_path):
@@ -150,21 +151,38 @@ def test_resistor_with_a_floating_head_is_no_dummy(tmp_path):
     assert len(result.faults) == 1 and "right end" in result.faults[0]
 
 
-def test_pnp_row_tied_to_base_passes(tmp_path):
+def pnp_square(case, emitters):
+    """PNPs at a 6000 nm pitch, one row per string, B a dummy and E active."""
+    for row, line in enumerate(emitters):
+        for column, emitter in enumerate(line):
+            case.pnp(column * 6000, row * 6000, emitter=emitter, base="B")
+
+
+def test_pnp_array_ringed_by_dummies_passes(tmp_path):
     case = cases.Case()
-    case.pnp(0, 0, emitter="B", base="B")
-    case.pnp(6000, 0, emitter="E", base="B")
-    case.pnp(12000, 0, emitter="B", base="B")
+    pnp_square(case, ["BBB", "BEB", "BBB"])
     result = check_dummies(traced(tmp_path, case))
+    assert result.summary == "3 rows along x, 3 along y, 8 dummies"
     assert result.passed, result.faults
 
 
-def test_pnp_with_emitter_apart_is_no_dummy(tmp_path):
+def test_pnp_row_with_no_dummy_across_fails(tmp_path):
+    # the active unit's column along y is that unit alone; its emitter spans x 7.5 to 9.5 um
     case = cases.Case()
-    case.pnp(0, 0, emitter="E", base="B")
-    case.pnp(6000, 0, emitter="B", base="B")
+    pnp_square(case, ["BEB"])
     result = check_dummies(traced(tmp_path, case))
-    assert len(result.faults) == 1 and "left end" in result.faults[0]
+    assert result.faults == ["pnp row along y at x 7.500 um has no dummy at its bottom and top end"]
+
+
+@pytest.mark.parametrize("emitters, fault", [
+    (["BBB", "EEB", "BBB"], "pnp row along x at y 7.500 um has no dummy at its left end"),
+    (["BEB", "BEB", "BBB"], "pnp row along y at x 7.500 um has no dummy at its bottom end"),
+])
+def test_pnp_with_emitter_apart_is_no_dummy(tmp_path, emitters, fault):
+    case = cases.Case()
+    pnp_square(case, emitters)
+    result = check_dummies(traced(tmp_path, case))
+    assert result.faults == [fault]
 
 
 def test_rows_that_only_touch_are_apart(tmp_path):
@@ -181,6 +199,101 @@ def test_cell_without_devices_fails(tmp_path):
     case.box(cases.METAL3, 0, 0, 1000, 1000)
     result = check_dummies(traced(tmp_path, case))
     assert not result.passed
+
+
+# turned cells
+
+def turned(tmp_path, case, placements):
+    """The case written once and placed in a new top cell under each transformation."""
+    source = case.write(tmp_path / "case.gds")
+    path = orientation_cases.composed(source, "device_case", tmp_path / "composed.gds", placements)
+    return Netlist(Drawing(path, "composed"))
+
+
+@pytest.mark.parametrize("orientation, axis", [("R0", X), ("R90", Y), ("M0", X), ("M45", Y)])
+def test_turned_mos_row_passes(tmp_path, orientation, axis):
+    case = cases.Case()
+    mos_row(case, 0)
+    result = check_dummies(turned(tmp_path, case, [orientation_cases.ORIENTATIONS[orientation]]))
+    assert result.axes == [axis]
+    assert [len(row) for row in result.rows] == [4]
+    assert result.passed, result.faults
+
+
+# R90 takes (x, y) to (-y, x), so gates at y 0 to 2 um come to x -2 to 0 um
+@pytest.mark.parametrize("orientation, lost, fault", [
+    ("R90",  "left",  "mos row along y at x -2.000 um has no dummy at its bottom end"),
+    ("R90",  "right", "mos row along y at x -2.000 um has no dummy at its top end"),
+    ("R270", "left",  "mos row along y at x 0.000 um has no dummy at its top end"),
+    ("M90",  "left",  "mos row along x at y 0.000 um has no dummy at its right end"),
+])
+def test_turned_mos_row_names_the_lost_end(tmp_path, orientation, lost, fault):
+    case = cases.Case()
+    mos_row(case, 0, left_dummy=lost != "left", right_dummy=lost != "right")
+    result = check_dummies(turned(tmp_path, case, [orientation_cases.ORIENTATIONS[orientation]]))
+    assert result.faults == [fault]
+
+
+@pytest.mark.parametrize("lost", [False, True])
+def test_rows_turned_apart_in_one_cell_are_read_apart(tmp_path, lost):
+    # the same row upright and turned by 90 degrees 50 um to its right
+    case = cases.Case()
+    mos_row(case, 0, left_dummy=not lost)
+    placements = [db.Trans.R0, db.Trans(db.Trans.R90, 50000, 0)]
+    result = check_dummies(turned(tmp_path, case, placements))
+    assert sorted(zip(result.axes, map(len, result.rows))) == [(X, 4), (Y, 4)]
+    if lost:
+        assert result.faults == ["mos row along x at y 0.000 um has no dummy at its left end",
+                                 "mos row along y at x 48.000 um has no dummy at its bottom end"]
+    else:
+        assert result.passed, result.faults
+
+
+@pytest.mark.parametrize("orientation, axis", [("R0", X), ("R90", Y)])
+@pytest.mark.parametrize("lost", [False, True])
+def test_turned_resistor_row(tmp_path, orientation, axis, lost):
+    # units side by side across their length, heads along it
+    case = cases.Case()
+    case.resistor(0, 0, bottom="VSS", top="VSS")
+    case.resistor(2000, 0, bottom="A", top="B")
+    case.resistor(4000, 0, bottom="VSS", top=None if lost else "VSS")
+    result = check_dummies(turned(tmp_path, case, [orientation_cases.ORIENTATIONS[orientation]]))
+    assert result.axes == [axis]
+    if lost:
+        end = "right" if axis == X else "top"
+        assert len(result.faults) == 1 and result.faults[0].endswith(f"at its {end} end")
+    else:
+        assert result.passed, result.faults
+
+
+def test_pnp_array_is_read_along_both_axes_turned(tmp_path):
+    case = cases.Case()
+    pnp_square(case, ["BBBB", "BEEB", "BBBB"])
+    result = check_dummies(turned(tmp_path, case, [db.Trans.R90]))
+    assert result.summary == "4 rows along x, 3 along y, 10 dummies"
+    assert result.passed, result.faults
+
+
+# heads at the left and top of a 1 um square body; offset moves the top head right
+def cornered(tmp_path, offset):
+    case = cases.Case()
+    case.box(cases.POLY, 0, 0, 1000, 1000)
+    case.box(cases.RESISTOR, 0, 0, 1000, 1000)
+    case.box(cases.POLY, -1000, 0, 0, 500)
+    case.box(cases.POLY, 500 + offset, 1000, 1000, 2000)
+    return traced(tmp_path, case)
+
+
+@pytest.mark.parametrize("offset, flank", [(5, X), (-5, Y)])
+def test_heads_just_off_the_diagonal_give_an_axis(tmp_path, offset, flank):
+    netlist = cornered(tmp_path, offset)
+    assert [device.flank for device in netlist.devices] == [flank]
+    assert check_dummies(netlist).axes == [Y if flank == X else X]
+
+
+def test_heads_on_the_diagonal_give_no_axis(tmp_path):
+    with pytest.raises(CheckError, match="no clear length axis"):
+        check_dummies(cornered(tmp_path, 0))
 
 
 # ============================================================================

@@ -14,6 +14,9 @@ MOS      = "mos"
 RESISTOR = "resistor"
 PNP      = "pnp"
 
+X = "x"
+Y = "y"
+
 
 class GroupFault(Exception):
     """A device group that cannot be formed from its label."""
@@ -62,18 +65,35 @@ def inside_point(polygon):
     return db.Point(round(x), round(y))
 
 
+def flank_axis(body, pieces):
+    """The axis along which two terminal pieces lie either side of a body, or None."""
+    # where each piece meets the body, compared in twice its centre to stay exact
+    rim = db.Region(body).sized(1)
+    first, second = ((rim & db.Region(piece)).bbox() for piece in pieces)
+    dx = abs(second.left + second.right - first.left - first.right)
+    dy = abs(second.bottom + second.top - first.bottom - first.top)
+    if dx == dy:
+        return None
+    return X if dx > dy else Y
+
+
 # ============================================================================
 # Devices
 # ============================================================================
 
 class Device:
-    """A drawn device: its defining polygon and the nets of its terminals."""
+    """A drawn device: its defining polygon, the nets of its terminals and their axis.
 
-    def __init__(self, kind, polygon, terminals, channel):
+    flank is the axis along which the two channel or body terminals lie
+    either side of the polygon, None for a PNP or where no axis is clear.
+    """
+
+    def __init__(self, kind, polygon, terminals, channel, flank=None):
         self.kind = kind
         self.polygon = polygon
         self.terminals = tuple(terminals)
         self.channel = tuple(channel)
+        self.flank = flank
         self.moments = moments(polygon)
         self.bbox = polygon.bbox()
 
@@ -166,27 +186,29 @@ class Netlist:
     # recognition
 
     def _pieces(self, body, region, what):
+        """Nets of the two pieces beside a body, and the axis they lie along."""
         pieces = sorted(region.interacting(db.Region(body)).each(),
                         key=lambda piece: (piece.bbox().left, piece.bbox().bottom))
         if len(pieces) != 2:
             raise CheckError(f"{what} at {body.bbox()} has {len(pieces)} terminals beside it, not 2")
-        return [self.net_at(region, inside_point(piece)) for piece in pieces]
+        nets = [self.net_at(region, inside_point(piece)) for piece in pieces]
+        return nets, flank_axis(body, pieces)
 
     def _mos(self, drawn):
         gates = ((drawn[POLY] & drawn[DIFF]) - drawn[PNP_MARKER]).merged()
         devices = []
         for gate in gates.each():
-            source, drain = self._pieces(gate, self.diffusion, "gate")
+            (source, drain), axis = self._pieces(gate, self.diffusion, "gate")
             control = self.net_at(self.poly, inside_point(gate))
-            devices.append(Device(MOS, gate, (control, source, drain), (source, drain)))
+            devices.append(Device(MOS, gate, (control, source, drain), (source, drain), axis))
         return devices
 
     def _resistors(self, drawn):
         bodies = (drawn[POLY] & drawn[POLY_RESISTOR]).merged()
         devices = []
         for body in bodies.each():
-            heads = self._pieces(body, self.poly, "resistor body")
-            devices.append(Device(RESISTOR, body, heads, heads))
+            heads, axis = self._pieces(body, self.poly, "resistor body")
+            devices.append(Device(RESISTOR, body, heads, heads, axis))
         return devices
 
     def _pnps(self, drawn):

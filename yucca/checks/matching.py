@@ -8,7 +8,10 @@ from fractions import Fraction
 from itertools import combinations
 
 from . import LIMIT_NM, CheckError, Result, plural
-from .connect import PNP, GroupFault, centroid
+from .connect import MOS, PNP, X, Y, GroupFault, centroid
+
+ACROSS = {X: Y, Y: X}
+ENDS   = {X: ("left", "right"), Y: ("bottom", "top")}
 
 
 @dataclass
@@ -21,6 +24,7 @@ class CentroidResult(Result):
 @dataclass
 class DummyResult(Result):
     rows: list = field(default_factory=list)
+    axes: list = field(default_factory=list)
 
 
 @dataclass
@@ -91,17 +95,39 @@ def check_centroid(netlist, labels, limit_nm=LIMIT_NM):
 # Dummies
 # ============================================================================
 
-def rows(devices):
-    """Devices of one kind in rows of overlapping vertical extent, each sorted along x."""
+def span(device, axis):
+    box = device.bbox
+    return (box.left, box.right) if axis == X else (box.bottom, box.top)
+
+
+def rows(devices, axis=X):
+    """Devices in rows along an axis: overlapping extent across it, each row sorted along it."""
+    across = ACROSS[axis]
     found = []
-    for device in sorted(devices, key=lambda device: (device.bbox.bottom, device.bbox.top)):
-        if found and device.bbox.bottom < found[-1][0]:
-            top, members = found[-1]
-            found[-1] = (max(top, device.bbox.top), members + [device])
+    for device in sorted(devices, key=lambda device: span(device, across)):
+        low, high = span(device, across)
+        if found and low < found[-1][0]:
+            end, members = found[-1]
+            found[-1] = (max(end, high), members + [device])
         else:
-            found.append((device.bbox.top, [device]))
-    return [sorted(members, key=lambda device: device.bbox.left + device.bbox.right)
+            found.append((high, [device]))
+    return [sorted(members, key=lambda device: sum(span(device, axis)))
             for _, members in found]
+
+
+def row_axes(netlist, device):
+    """Axes of the rows a device must end in dummies along.
+
+    MOS fingers sit side by side along the channel, and resistor units
+    across their length. A PNP has no direction, so its arrays must end in
+    dummies along both axes.
+    """
+    if device.kind == PNP:
+        return (X, Y)
+    if device.flank is None:
+        along = "channel" if device.kind == MOS else "length"
+        raise CheckError(f"{where(netlist, device)} has no clear {along} axis")
+    return (device.flank,) if device.kind == MOS else (ACROSS[device.flank],)
 
 
 def check_dummies(netlist):
@@ -110,18 +136,30 @@ def check_dummies(netlist):
         result.faults.append("the cell holds no device")
         return result
 
-    kinds = sorted({device.kind for device in netlist.devices})
-    for kind in kinds:
-        for row in rows([device for device in netlist.devices if device.kind == kind]):
-            result.rows.append(row)
-            missing = [end for end, device in (("left", row[0]), ("right", row[-1])) if not device.dummy]
-            if missing:
-                bottom = float(netlist.drawing.nm(min(device.bbox.bottom for device in row))) / 1000
-                result.faults.append(f"{kind} row at y {bottom:.3f} um has no dummy at its "
-                                     f"{' and '.join(missing)} end")
+    sets = {}
+    for device in netlist.devices:
+        for axis in row_axes(netlist, device):
+            sets.setdefault((device.kind, axis), []).append(device)
 
+    for (kind, axis), devices in sorted(sets.items()):
+        across = ACROSS[axis]
+        for row in rows(devices, axis):
+            result.rows.append(row)
+            result.axes.append(axis)
+            missing = [end for end, device in zip(ENDS[axis], (row[0], row[-1])) if not device.dummy]
+            if missing:
+                position = float(netlist.drawing.nm(min(span(device, across)[0] for device in row))) / 1000
+                result.faults.append(f"{kind} row along {axis} at {across} {position:.3f} um has no dummy "
+                                     f"at its {' and '.join(missing)} end")
+
+    # "5 rows along x, 5 along y, 16 dummies"
+    parts = []
+    for axis in (X, Y):
+        count = result.axes.count(axis)
+        if count:
+            parts.append(f"{count if parts else plural(count, 'row')} along {axis}")
     dummies = sum(device.dummy for device in netlist.devices)
-    result.summary = f"{plural(len(result.rows), 'row')}, {plural(dummies, 'dummy', 'dummies')}"
+    result.summary = ", ".join(parts + [plural(dummies, "dummy", "dummies")])
     return result
 
 
