@@ -20,7 +20,7 @@ MOS_MODELS    = {"pfet": "sky130_fd_pr__pfet_g5v0d10v5", "nfet": "sky130_fd_pr__
 PNP_MODEL     = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 MIM_MODEL     = "sky130_fd_pr__cap_mim_m3_1"
 PNP_PORTS     = {"E1": "Q1", "EN": "Q2"}
-RESISTOR_KEYS = {"width", "length", "rows"}
+RESISTOR_KEYS = {"width", "length", "rows", "columns"}
 
 # ============================================================================
 # Netlist reading
@@ -184,6 +184,24 @@ def test_limits_render(tmp_path, text):
 
 
 # ============================================================================
+# Resistor counts
+# ============================================================================
+
+@pytest.mark.parametrize("text, rows, columns", [
+    (lambda: cases.resistors(rows="3", R1="97", R2="97"), 3, 85),
+    (lambda: cases.resistors(rows="3", R1="97", R2="97", R3="11"), 3, 85),
+    (lambda: cases.resistors(rows="3", R1="97", R2="97", columns="87"), 3, 87),
+    (lambda: cases.resistors(rows="1", R1="7", R2="7", R3="1", R4="4"), 1, 19),
+], ids=["97 three rows", "97 and 11 three rows", "97 on 87 columns", "odd counts one row"])
+def test_resistor_counts_render(tmp_path, text, rows, columns):
+    path = cases.write(tmp_path, text())
+    netlists, builders = render_all(path, TEMPLATES)
+    check_netlists(netlists, read_sizing(path))
+    array = builders["yucca_bgr_core"].groups["yucca_bgr_core_res"]
+    assert [len(row) for row in array.extra["placement"]] == [columns] * rows
+
+
+# ============================================================================
 # Bad sizing
 # ============================================================================
 
@@ -206,9 +224,19 @@ def test_limits_render(tmp_path, text):
     (cases.garbled_bytes, ["sizing.toml"]),
     (lambda: cases.sized("MSD", w="1.0004"), ["MSD", "w = 1.0004", "grid"]),
     (lambda: None, ["sizing.toml", "no such sizing file"]),
+    (lambda: cases.resistors(R1="97", R2="97"), ["resistors", "R1 = 97", "R2 = 97", "two rows"]),
+    (lambda: cases.resistors(R3="11"), ["resistors", "R3 = 11", "two rows"]),
+    (lambda: cases.resistors(rows="3", R1="97", R2="97", columns="84"), ["R1 = 97", "R2 = 97", "84 columns"]),
+    (lambda: cases.resistors(rows="3", R1="4", R2="4", R3="2", R4="2", columns="4"),
+     ["R1 = 4", "R4 = 2", "chained in series"]),
+    (lambda: cases.resistors(rows="3", R1="97", R2="97", columns="83"), ["columns", "249 units"]),
+    (lambda: cases.resistors(rows="4"), ["resistors", "rows"]),
+    (lambda: cases.resistors(columns="0"), ["resistors", "columns = 0"]),
 ], ids=["missing device", "unknown key", "unknown cell", "unused device", "l 20.01", "l 0.49",
         "w 0.41", "w 14.01", "stack 0", "units 0", "w text", "group w second", "group w first",
-        "garbled syntax", "garbled bytes", "w off grid", "missing file"])
+        "garbled syntax", "garbled bytes", "w off grid", "missing file", "two odd on two rows",
+        "one odd on two rows", "odd on even columns", "no series chain", "too few columns",
+        "four rows", "no columns"])
 def test_bad_sizing(tmp_path, text, words):
     path = cases.write(tmp_path, text())
     with pytest.raises(SizingError) as error:
@@ -245,3 +273,14 @@ def test_failed_render_keeps_older_netlists(tmp_path, capsys):
     assert main(["--sizing", str(SIZING), "--out", str(out)]) == 0
     netlists, _ = render_all(SIZING, TEMPLATES)
     assert listing(out) == {f"{cell}.spice": text.encode() for cell, text in netlists.items()}
+
+
+def test_unplaceable_counts_write_nothing(tmp_path, capsys):
+    bad = cases.write(tmp_path, cases.resistors(R1="97", R2="97"))
+    out = tmp_path / "netlist"
+    assert main(["--sizing", str(bad), "--out", str(out)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("render: yucca_bgr_core: resistors: ")
+    assert "R1 = 97 and R2 = 97" in captured.err
+    assert not out.exists()

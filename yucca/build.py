@@ -96,16 +96,22 @@ def main(argv=None):
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
     build = Path(args.build)
-    for folder in ("gds", "mag", "netlist", "run"):
-        (build / folder).mkdir(parents=True, exist_ok=True)
-
     entries = load_catalog(args.catalog)
     if args.cells:
         unknown = sorted(set(args.cells) - {entry.get("name") for entry in entries})
         if unknown:
             sys.exit(f"not in {args.catalog}: {' '.join(unknown)}")
         entries = [entry for entry in entries if entry.get("name") in args.cells]
-    cells = [make_cell(entry) for entry in entries]
+
+    # every cell is made before anything is written, so a bad entry leaves no partial build
+    cells = []
+    for entry in entries:
+        try:
+            cells.append(make_cell(entry))
+        except (PrimitiveError, TypeError) as error:
+            sys.exit(f"build: {entry.get('name') or '?'}: {error}")
+    for folder in ("gds", "mag", "netlist", "run"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
 
     if args.what in ("netlists", "all"):
         for cell in cells:

@@ -19,6 +19,7 @@ CELLS = ["yucca_bgr_core", "yucca_error_amp", "yucca_level_shifter", "yucca_band
 DEVICE_KEYS = {"kind", "w", "l", "stack", "units"}
 CELL_KEYS = {"devices", "resistors", "pnp", "mim"}
 RESISTOR_KEYS = {"width", "length", "rows"}
+RESISTOR_OPTIONS = {"columns"}
 MIM_KEYS = {"columns", "rows", "width", "length"}
 
 
@@ -119,8 +120,10 @@ def check_resistors(cell, table):
     result = {key: table[key] for key in RESISTOR_KEYS}
     _number(f"{cell}.resistors: width", table["width"], 0)
     _number(f"{cell}.resistors: length", table["length"], 0)
+    if "columns" in table:
+        result["columns"] = _count(f"{cell}.resistors: columns", table["columns"])
     result["counts"] = {name: _count(f"{cell}.resistors: {name}", count)
-                        for name, count in table.items() if name not in RESISTOR_KEYS}
+                        for name, count in table.items() if name not in RESISTOR_KEYS | RESISTOR_OPTIONS}
     return result
 
 
@@ -228,7 +231,8 @@ class CellBuilder:
             self.used.add(name)
         try:
             cell = resistor_array(f"{self.cell}_{group}", [[name, counts[name]] for name in placed],
-                                  width=table["width"], length=table["length"], rows=table["rows"])
+                                  width=table["width"], length=table["length"], rows=table["rows"],
+                                  columns=table.get("columns"))
         except PrimitiveError as error:
             raise SizingError(f"{self.cell}: resistors: {error}") from None
         name = self._group(group, cell)

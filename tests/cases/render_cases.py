@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# render_cases.py  Edited copies of the sizing file
+# render_cases.py  Edited copies of the sizing file and the catalogue
 # ----------------------------------------------------------------------------
 
 import re
@@ -8,6 +8,7 @@ from yucca.render import ROOT
 
 SIZING    = ROOT / "design/sizing.toml"
 TEMPLATES = ROOT / "design/templates"
+CATALOG   = ROOT / "design/primitives.toml"
 
 SPARE = 'MSPARE = {kind = "nfet", w = 1.0, l = 1.0, stack = 1, units = 1}\n'
 
@@ -34,6 +35,24 @@ def sized(device, text=None, **changes):
     assert line != lines[number]
     lines[number] = line
     return "".join(lines)
+
+
+def resistors(**changes):
+    """The sizing text with keys of the core's resistor array set to new TOML values."""
+    return sized("resistors", **changes)
+
+
+def catalogue_cell(name, **changes):
+    """The catalogue text with keys of one cell set to new TOML values."""
+    blocks = CATALOG.read_text().split("[[cell]]\n")
+    found = [index for index, block in enumerate(blocks) if f'name      = "{name}"\n' in block]
+    assert len(found) == 1, f"{name} is in {len(found)} cells of the catalogue"
+    block = blocks[found[0]]
+    for key, value in changes.items():
+        block, count = re.subn(rf"^{key} += .*$", f"{key} = {value}", block, flags=re.M)
+        assert count == 1, f"{name} has {count} lines of {key}"
+    blocks[found[0]] = block
+    return "[[cell]]\n".join(blocks)
 
 
 def without(device):

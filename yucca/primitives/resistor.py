@@ -2,9 +2,9 @@
 # resistor.py  Interleaved xhigh_po resistor array in a substrate ring
 # ----------------------------------------------------------------------------
 
-from .arrange import arrangement
+from .arrange import FILLER, balanced_arrangement
 from .layout import Layout, Cell, PrimitiveError, Rect, subckt, snap
-from .ring import draw_ring
+from .ring import TAP_WIDTH, draw_ring
 
 # kit widths of xhigh_po and the generator's drawn extent
 WIDTHS = {1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -49,6 +49,8 @@ def check_resistors(resistors):
 
 def chains(rows, counts):
     """Series order of the units of each resistor, as (row, column, entry side)."""
+    if len(rows) == 3:
+        return {name: three_row_chain(rows, name, count) for name, count in counts.items()}
     result = {}
     for name in counts:
         order = []
@@ -78,8 +80,64 @@ def chains(rows, counts):
     return result
 
 
-def resistor_array(name, resistors, width=2.85, length=10.0, rows=2):
-    """Resistors of whole xhigh_po units, interleaved about a common centroid."""
+def three_row_chain(rows, name, count):
+    """One resistor's units in series over three rows, as (row, column, entry side).
+
+    Channel k lies below row k, so a unit of row k joins channels k and
+    k + 1 and the chain is an Eulerian path over the four channels. Each
+    row is run end to end, and the runs turn at the array's ends.
+    """
+    places = [[column for column, unit in enumerate(row) if unit == name] for row in rows]
+    lower, middle, upper = (len(columns) for columns in places)
+    flipped = False
+    if middle % 2 == 0 and upper % 2 and not lower % 2:
+        # built upside down, so the odd channels lie below the middle row
+        places.reverse()
+        lower, upper = upper, lower
+        flipped = True
+
+    if middle % 2:
+        runs = [(0, places[0]), (1, places[1][::-1]), (2, places[2])]
+        start = "bottom" if lower % 2 or not lower else "top"
+    elif middle and not (lower % 2 and upper % 2):
+        if not upper:
+            runs = [(0, places[0]), (1, places[1][::-1])]
+        elif not lower:
+            runs = [(2, places[2][::-1]), (1, places[1])]
+        else:
+            # one middle unit up, the upper row back, the rest of the middle out
+            runs = [(0, places[0]), (1, places[1][-1:]), (2, places[2][::-1]), (1, places[1][:-1])]
+        start = "bottom" if lower % 2 or not lower else "top"
+    elif not middle and not (lower and upper):
+        runs = [(0, places[0]), (2, places[2])]
+        start = "bottom"
+    else:
+        raise PrimitiveError("resistors", f"{name} = {count} has {lower}, {middle} and {upper} units in the lower, "
+                                          "middle and upper rows, which no series chain runs through")
+
+    order = [(row, column) for row, columns in runs for column in columns]
+    chain = []
+    channel = None
+    for row, column in order:
+        if channel is None:
+            entry = start
+        elif channel in (row, row + 1):
+            entry = "bottom" if channel == row else "top"
+        else:
+            raise AssertionError("series link crosses channels")
+        chain.append((row, column, entry))
+        channel = row + 1 if entry == "bottom" else row
+    if flipped:
+        chain = [(2 - row, column, "top" if entry == "bottom" else "bottom") for row, column, entry in chain]
+    return chain
+
+
+def resistor_array(name, resistors, width=2.85, length=10.0, rows=2, columns=None):
+    """Resistors of whole xhigh_po units, interleaved about a common centroid.
+
+    Spare slots of the grid hold fillers, units with both ends on VSS. Each
+    filler end joins a met2 track that lands on the ring's met1.
+    """
     counts = check_resistors(resistors)
     if width not in WIDTHS:
         raise PrimitiveError("width", f"{width} um is not a kit width of xhigh_po ({sorted(WIDTHS)})")
@@ -88,27 +146,28 @@ def resistor_array(name, resistors, width=2.85, length=10.0, rows=2):
     length_nm = round(length * 1000)
     if length_nm % 10:
         raise PrimitiveError("length", f"{length} um is not on the 10 nm grid")
-    if rows not in (1, 2):
-        raise PrimitiveError("rows", f"{rows} rows; the array is drawn in 1 or 2 rows")
 
     device = f"sky130_fd_pr__res_xhigh_po_{WIDTHS[width]}"
     width_nm = round(width * 1000)
     height = unit_height(length_nm)
     pitch = width_nm + SPACING
-    placement = arrangement(counts, rows)
+    placement = balanced_arrangement(counts, rows, columns)
     columns = len(placement[0])
     series = chains(placement, counts)
 
-    # channel contents: (channel, net, x) per terminal; channel 0 is below row 0
-    terminals = {}
+    # links per channel: (channel, net, terminals, end); channel 0 is below row 0
     links = []
     ports = []
     stub_offset = snap(min(700, width_nm // 2 - 330))
 
     def terminal_x(row, column, side):
+        # a channel between two rows takes the lower row's stubs left of
+        # centre and the upper row's right of it, so they never meet
         centre = (column + 1) * pitch + width_nm // 2
-        if rows == 2 and ((row == 0 and side == "top") or (row == 1 and side == "bottom")):
-            return centre - stub_offset if row == 0 else centre + stub_offset
+        if side == "top" and row + 1 < rows:
+            return centre - stub_offset
+        if side == "bottom" and row > 0:
+            return centre + stub_offset
         return centre
 
     def channel_of(row, side):
@@ -125,42 +184,59 @@ def resistor_array(name, resistors, width=2.85, length=10.0, rows=2):
                 channel = channel_of(row, exit_side)
                 if channel != channel_of(next_row, next_entry):
                     raise AssertionError("series link crosses channels")
-                net = f"{resistor}_{index + 1}"
-                links.append((channel, net, terminal_x(row, column, exit_side), terminal_x(next_row, next_column, next_entry)))
-                terminals.setdefault(net, []).extend([(row, column, exit_side), (next_row, next_column, next_entry)])
+                links.append((channel, f"{resistor}_{index + 1}",
+                              [(row, column, exit_side), (next_row, next_column, next_entry)], None))
             else:
                 ends.append((row, column, exit_side))
-        for suffix, (row, column, side) in zip("AB", ends):
+        for suffix, terminal in zip("AB", ends):
             net = f"{resistor}{suffix}"
             ports.append(net)
-            terminals.setdefault(net, []).append((row, column, side))
-            links.append((channel_of(row, side), net, terminal_x(row, column, side), None))
+            links.append((channel_of(terminal[0], terminal[2]), net, [terminal], "pin"))
 
-    # tracks by the left-edge rule, ports run to the nearer side
+    # filler ends, one VSS track per channel and side
     span = (columns + 2) * pitch
+    fillers = [(row, column) for row, units in enumerate(placement)
+               for column, unit in enumerate(units) if unit is FILLER]
+    ties = {}
+    for row, column in fillers:
+        for side in ("bottom", "top"):
+            left = terminal_x(row, column, side) < span / 2
+            ties.setdefault((channel_of(row, side), left), []).append((row, column, side))
+    for (channel, _), terminals in sorted(ties.items()):
+        links.append((channel, "VSS", terminals, "ring"))
+
+    # tracks by the left-edge rule, ports and ties run to the nearer side
     left_edge, right_edge = -RING_GAP - 1000, span + RING_GAP + 1000
+    ring_x = (-RING_GAP - TAP_WIDTH // 2, span - SPACING + RING_GAP + TAP_WIDTH // 2)
     intervals = {}
-    for channel, net, x0, x1 in links:
-        if x1 is None:
-            x1 = left_edge if x0 < span / 2 else right_edge
-        lo, hi = min(x0, x1) - TRACK, max(x0, x1) + TRACK
-        intervals.setdefault(channel, []).append((lo, hi, net, x0, x1))
+    for channel, net, terminals, end in links:
+        xs = [terminal_x(*terminal) for terminal in terminals]
+        if end == "pin":
+            xs.append(left_edge if xs[0] < span / 2 else right_edge)
+        elif end == "ring":
+            xs.append(ring_x[0] if xs[0] < span / 2 else ring_x[1])
+        lo, hi = min(xs) - TRACK, max(xs) + TRACK
+        intervals.setdefault(channel, []).append((lo, hi, net, xs, terminals, end))
     tracks = {}
     for channel, items in intervals.items():
         ends_at = []
-        for lo, hi, net, x0, x1 in sorted(items):
-            for track, end in enumerate(ends_at):
-                if lo >= end + TRACK_PITCH - TRACK:
+        for lo, hi, net, xs, terminals, end in sorted(items, key=lambda item: item[:3]):
+            for track, reach in enumerate(ends_at):
+                if lo >= reach + TRACK_PITCH - TRACK:
                     ends_at[track] = hi
                     break
             else:
                 ends_at.append(hi)
                 track = len(ends_at) - 1
-            tracks.setdefault(channel, []).append((track, net, x0, x1))
+            tracks.setdefault(channel, []).append((track, net, xs, terminals, end))
     depth = {channel: len({item[0] for item in tracks.get(channel, [])}) for channel in range(rows + 1)}
     heights = [CHANNEL_MARGIN * 2 + max(1, depth[channel]) * TRACK_PITCH for channel in range(rows + 1)]
+    # the channels between rows share one height, so the rows keep one pitch
+    # and the point symmetry holds in y
+    if rows > 2:
+        heights[1:rows] = [max(heights[1:rows])] * (rows - 1)
 
-    # vertical layout: channel 0, row 0, channel 1, row 1, channel 2
+    # vertical layout: channel 0, row 0, channel 1, row 1, ...
     row_y = []
     y = heights[0]
     for row in range(rows):
@@ -169,7 +245,7 @@ def resistor_array(name, resistors, width=2.85, length=10.0, rows=2):
     total_height = y
     layout = Layout(name)
 
-    # units, dummies at both ends of every row
+    # units and fillers, dummies at both ends of every row
     for row in range(rows):
         for column in range(columns + 2):
             x = column * pitch
@@ -190,13 +266,10 @@ def resistor_array(name, resistors, width=2.85, length=10.0, rows=2):
     # stubs, vias and tracks
     half_stub, half_via, half_track = STUB // 2, VIA // 2, TRACK // 2
     for channel, items in tracks.items():
-        for track, net, x0, x1 in items:
+        for track, net, xs, terminals, end in items:
             ty = track_y(channel, track)
-            layout.paint("metal2", Rect(min(x0, x1) - half_track, ty - half_track, max(x0, x1) + half_track, ty + half_track))
-            for x in (x0, x1):
-                if x in (left_edge, right_edge):
-                    continue
-                row, column, side = next(t for t in terminals[net] if terminal_x(*t) == x and channel_of(t[0], t[2]) == channel)
+            layout.paint("metal2", Rect(min(xs) - half_track, ty - half_track, max(xs) + half_track, ty + half_track))
+            for x, (row, column, side) in zip(xs, terminals):
                 terminal_pad = pad(row, column + 1, side)
                 if side == "top":
                     stub = Rect(x - half_stub, terminal_pad.y0 + 200, x + half_stub, ty + half_stub)
@@ -204,6 +277,8 @@ def resistor_array(name, resistors, width=2.85, length=10.0, rows=2):
                     stub = Rect(x - half_stub, ty - half_stub, x + half_stub, terminal_pad.y1 - 200)
                 layout.paint("metal1", stub)
                 layout.paint("via1", Rect(x - half_via, ty - half_via, x + half_via, ty + half_via))
+            if end == "ring":
+                layout.paint("via1", Rect(xs[-1] - half_via, ty - half_via, xs[-1] + half_via, ty + half_via))
 
     # ring, with the dummies tied to it
     inner = Rect(-RING_GAP, 0, span - SPACING + RING_GAP, total_height)
@@ -219,10 +294,9 @@ def resistor_array(name, resistors, width=2.85, length=10.0, rows=2):
 
     # port labels outside the ring
     for index, port in enumerate(ports, start=1):
-        channel, track, x0, x1 = next((channel, track, a, b) for channel, items in tracks.items()
-                                      for track, net, a, b in items if net == port)
+        channel, track, edge = next((channel, track, xs[-1]) for channel, items in tracks.items()
+                                    for track, net, xs, _, _ in items if net == port)
         ty = track_y(channel, track)
-        edge = x1
         reach = Rect(edge - 10, ty - half_track, edge + 10, ty + half_track)
         if edge == left_edge:
             pin = Rect(outer.x0 - PIN, ty - half_track, outer.x0 - 200, ty + half_track)
@@ -232,7 +306,7 @@ def resistor_array(name, resistors, width=2.85, length=10.0, rows=2):
             layout.paint("metal2", Rect(reach.x0, pin.y0, pin.x1, pin.y1))
         layout.label(port, "metal2", pin, index)
 
-    # netlist in series order
+    # netlist in series order, then dummies and fillers
     body = []
     for resistor, units in series.items():
         for index, (row, column, entry) in enumerate(units):
@@ -242,6 +316,8 @@ def resistor_array(name, resistors, width=2.85, length=10.0, rows=2):
     for row in range(rows):
         for column in (0, columns + 1):
             body.append(f"XD_{column}_{row} VSS VSS VSS {device} l={length_nm / 1000:.3f}")
+    for row, column in fillers:
+        body.append(f"XD_{column + 1}_{row} VSS VSS VSS {device} l={length_nm / 1000:.3f}")
     cell_ports = ports + ["VSS"]
     cell = Cell(name, layout.tcl(), subckt(name, cell_ports, body), cell_ports, layout.bbox)
     cell.extra["placement"] = placement
