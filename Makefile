@@ -18,7 +18,7 @@ STAMP       := $(VENV)/.installed
 
 CONFIGS := signoff/primitives.toml signoff/bandgap.toml
 
-.PHONY: all setup layouts netlists checks pytest signoff test pending bode mc500 crossings startup_mc clean
+.PHONY: all setup layouts netlists checks pytest signoff test pending bode mc500 crossings startup_mc tc_study clean
 
 all: signoff
 
@@ -133,6 +133,30 @@ startup_mc: netlists
 	    signoff sim signoff/bandgap.toml startup --corner $$corner --at temp=-40 --samples 40 --schematic \
 	        --out $(STARTUP_MC_RUN)/$$corner -j $(JOBS) || exit 1; \
 	done
+
+# The tc benches against a 5 C grid (tt and ss) and with their tolerances
+# tightened by ten (every corner), on both model sets, beside the benches
+# themselves; build/tc_study/summary.txt holds every figure printed
+TC_RUN := build/tc_study
+
+tc_study: netlists
+	rm -rf $(TC_RUN)
+	mkdir -p $(TC_RUN)
+	for bench in tc tc_tight tc_resistor_tc tc_resistor_tc_tight; do \
+	    signoff sim signoff/tc_study.toml $$bench --schematic --out $(TC_RUN)/$$bench -j $(JOBS) \
+	        | tee -a $(TC_RUN)/summary.txt || exit 1; \
+	done
+	pids=""; \
+	for bench in tc_grid5 tc_resistor_tc_grid5; do \
+	    for corner in tt ss; do \
+	        signoff sim signoff/tc_study.toml $$bench --corner $$corner --schematic \
+	            --out $(TC_RUN)/$$bench/$$corner -j 1 > $(TC_RUN)/$$bench.$$corner.txt 2>&1 & \
+	        pids="$$pids $$!"; \
+	    done; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(TC_RUN)/tc_grid5.*.txt $(TC_RUN)/tc_resistor_tc_grid5.*.txt | tee -a $(TC_RUN)/summary.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

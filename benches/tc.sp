@@ -1,11 +1,18 @@
 * tc.sp  Box-method temperature coefficient of VREF
 * ----------------------------------------------------------------------------
 
-* Enabled block, IBIAS sourcing into 1.0 V. The node set starts the first
-* operating point in the conducting state. ngspice solves every point of a
-* temperature sweep again with gmin stepping, as its log shows, so the two
-* sweeps mostly agree point for point. A point that lands outside the
-* conducting state fails the checks below.
+* Enabled block, IBIAS sourcing into 1.0 V. Every temperature is an
+* operating point of its own. Direct Newton iteration does not converge on
+* this circuit, not even from the solution at a neighbouring temperature,
+* so ngspice falls back to gmin stepping at every point; noopiter skips
+* the direct iterations that would fail. Gmin stepping ignores the node
+* set, so every point is held to the conducting state below.
+*
+* VREF is solved at 27 C and on a grid of seven temperatures from -40 to
+* 125 C. Where the greatest or least VREF of the grid lies inside it, a
+* parabola through that point and its two neighbours gives the vertex, and
+* VREF is solved there as well. The grid and the tolerances were chosen in
+* the tc study of the schematic document (make tc_study).
 
 VDDA vdda 0 {vdd}
 VCCD vccd 0 {vccd}
@@ -16,48 +23,120 @@ XDUT vdda 0 vccd en vref ibias yucca_bandgap
 .nodeset v(xdut.gate)={vdd-1.4} v(xdut.vx)=0.7 v(xdut.vy)=0.7 v(xdut.xcore.vq2)=0.65
 + v(vref)=0.6 v(xdut.xcore.vcasc)=0.8 v(xdut.xcore.sa)=0.05 v(xdut.en_hv)={vdd} v(xdut.enb_hv)=0
 
+.option noopiter reltol=1e-4 vntol=1e-7 abstol=1e-13
+
 .control
-op
-let vref27 = v(vref)
+let grid = vector(7) * 165 / 6 - 40
 
-* up from -40 C, then down from 125 C, 5 C steps
-dc temp -40 125 5
-let vref = v(vref)
-let drop = v(xdut.vy) - v(xdut.xcore.vq2)
-let celsius = vector(34) * 5 - 40
-wrdata tc_up.txt vref
-dc temp 125 -40 -5
-let vref = v(vref)
-let drop = v(xdut.vy) - v(xdut.xcore.vq2)
-let celsius = 125 - vector(34) * 5
-
-* box method, (max - min) / (VREF at 27 C * 165 C)
-let tc_up = (vecmax(dc1.vref) - vecmin(dc1.vref)) / (op1.vref27 * 165) * 1e6
-let tc_down = (vecmax(dc2.vref) - vecmin(dc2.vref)) / (op1.vref27 * 165) * 1e6
+* Results live in vectors made before the first analysis, which outlast
+* the later ones: VREF and R3 margin at every grid point, then the point
+* index, VREF and margin at 27 C, and the temperature, VREF and margin of
+* the refined greatest and least VREF (-1000 C where none is refined).
+let vref_grid = grid * 0
+let margin_grid = grid * 0
+let state = vector(9)
+let state[3] = -1000
+let state[6] = -1000
 
 * Every point must be the enabled, conducting state: VREF within 20 % of
 * 0.6 V and at least half of VT ln 8 across R3, so that neither the
 * zero-current state nor the diodes-off band passes.
-let floor_up = 0.5 * 8.617333e-5 * (dc1.celsius + 273.15) * ln(8)
-let floor_down = 0.5 * 8.617333e-5 * (dc2.celsius + 273.15) * ln(8)
-let conducting = vecmin(dc1.drop - floor_up)
-let conducting_down = vecmin(dc2.drop - floor_down)
-if conducting_down < conducting
-  let conducting = conducting_down
-end
-let low = vecmin(dc1.vref)
-if vecmin(dc2.vref) < low
-  let low = vecmin(dc2.vref)
-end
-let high = vecmax(dc1.vref)
-if vecmax(dc2.vref) > high
-  let high = vecmax(dc2.vref)
+foreach celsius $&grid
+  option temp = $celsius
+  op
+  let index = state[0]
+  let vref_now = v(vref)
+  let vref_grid[index] = vref_now
+  let margin_grid[index] = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * ($celsius + 273.15) * ln(8)
+  echo "point $celsius $&vref_now"
+  let state[0] = state[0] + 1
 end
 
-let tc_ppm = tc_up
-if abs(tc_up - tc_down) > 1
-  let tc_ppm = 1000
+option temp = 27
+op
+let vref_now = v(vref)
+let state[1] = vref_now
+let state[2] = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * 300.15 * ln(8)
+echo "point 27 $&vref_now"
+
+* extremes of the grid, the first of a tie
+let last = length(grid) - 1
+let step = grid[1] - grid[0]
+let high_at = 0
+let low_at = 0
+let index = 1
+while index <= last
+  if vref_grid[index] > vref_grid[high_at]
+    let high_at = index
+  end
+  if vref_grid[index] < vref_grid[low_at]
+    let low_at = index
+  end
+  let index = index + 1
 end
+
+* vertex of the parabola through an inner extreme and its neighbours
+if high_at > 0
+  if high_at < last
+    let curvature = vref_grid[high_at - 1] - 2 * vref_grid[high_at] + vref_grid[high_at + 1]
+    if curvature < 0
+      let state[3] = grid[high_at] + step * (vref_grid[high_at - 1] - vref_grid[high_at + 1]) / (2 * curvature)
+    end
+  end
+end
+if low_at > 0
+  if low_at < last
+    let curvature = vref_grid[low_at - 1] - 2 * vref_grid[low_at] + vref_grid[low_at + 1]
+    if curvature > 0
+      let state[6] = grid[low_at] + step * (vref_grid[low_at - 1] - vref_grid[low_at + 1]) / (2 * curvature)
+    end
+  end
+end
+
+foreach slot 3 6
+  let refine = state[$slot]
+  if refine > -1000
+    option temp = $&refine
+    op
+    let vref_now = v(vref)
+    let state[$slot + 1] = vref_now
+    let state[$slot + 2] = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * (state[$slot] + 273.15) * ln(8)
+    let refine = state[$slot]
+    echo "point $&refine $&vref_now"
+  end
+end
+
+* box method, (max - min) / (VREF at 27 C * 165 C)
+let high = vecmax(vref_grid)
+let low = vecmin(vref_grid)
+let conducting = vecmin(margin_grid)
+if state[1] > high
+  let high = state[1]
+end
+if state[1] < low
+  let low = state[1]
+end
+if state[2] < conducting
+  let conducting = state[2]
+end
+if state[3] > -1000
+  if state[4] > high
+    let high = state[4]
+  end
+  if state[5] < conducting
+    let conducting = state[5]
+  end
+end
+if state[6] > -1000
+  if state[7] < low
+    let low = state[7]
+  end
+  if state[8] < conducting
+    let conducting = state[8]
+  end
+end
+
+let tc_ppm = (high - low) / (state[1] * 165) * 1e6
 if conducting < 0
   let tc_ppm = 1000
 end
@@ -68,14 +147,14 @@ if high > 0.72
   let tc_ppm = 1000
 end
 
-let tc_down_ppm = tc_down
 let vref_min_v = low
 let vref_max_v = high
+let vref_27c_v = state[1]
 let r3_margin_mv = conducting * 1000
 print tc_ppm
-print tc_down_ppm
 print vref_min_v
 print vref_max_v
+print vref_27c_v
 print r3_margin_mv
 .endc
 .end

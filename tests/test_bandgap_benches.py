@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from yucca.characterise import box_tc, read_sweep
+from yucca.characterise import box_tc
 from yucca.characterise.mismatch import read_kit
 from yucca.render import render_all, write_netlists
 
@@ -48,12 +48,16 @@ def figure(run, name):
 
 
 def test_box_method_matches_tc_bench(netlists, tmp_path):
-    # The bench takes VREF at 27 C from an operating point, the module
-    # interpolates it between 25 and 30 C of the same sweep.
+    # The module takes every point that the bench solved, the grid, 27 C and
+    # the refined peak, and finds the extremes and the reference on its own.
+    # The log gives VREF to six digits, and 1 uV of it is 0.01 ppm/C.
     run = simulate("tc", "tt", netlists, tmp_path / "tc")
-    temperatures, values = read_sweep(run / "tc_up.txt")
-    assert temperatures[0] == -40 and temperatures[-1] == 125 and len(values) == 34
-    assert box_tc(temperatures, values) == pytest.approx(figure(run, "tc_ppm"), abs=0.5)
+    points = sorted((float(fields[1]), float(fields[2])) for fields in
+                    (line.split() for line in (run / "run.log").read_text().splitlines())
+                    if len(fields) == 3 and fields[0] == "point")
+    temperatures, values = zip(*points)
+    assert temperatures[0] == -40 and temperatures[-1] == 125 and len(values) in (8, 9, 10)
+    assert box_tc(temperatures, values) == pytest.approx(figure(run, "tc_ppm"), abs=0.02)
 
 
 def test_forced_offset_sensitivity(netlists, tmp_path):

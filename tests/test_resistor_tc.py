@@ -18,6 +18,14 @@ import pytest
 # moves (2677.4 x 1.11020 + 89.6 x 0.97391) / 2767 - 1 = +10.6 % and
 # (2677.4 x 0.88259 + 89.6 x 0.82775) / 2767 - 1 = -11.9 %.
 UNITS = {"long": (18.94, 11.0, -11.7), "core": (3.8, 10.6, -11.9)}
+
+# libs.tech/ngspice gives the body the same coefficients on its instance
+# line, and one end resistance of -46.62 / w^2 + 331.73 / w + 20.576 =
+# 131.2 ohm for w = 2.85 um without a coefficient. A long unit of 13291 ohm
+# of body then moves (13291 x 1.10696 + 131.2) / (13291 x 0.99707 + 131.2)
+# - 1 = +10.9 % and (13291 x 0.88000 + 131.2) / 13383 - 1 = -11.6 %, the
+# core's unit of 2666.7 ohm of body +10.5 % and -11.2 %.
+SECOND_SET = {"long": (10.9, -11.6), "core": (10.5, -11.2)}
 TOLERANCE = 0.3
 
 DECK = """* one xhigh_po unit of each length at three temperatures
@@ -39,12 +47,14 @@ end
 .end
 """
 
-# ngspice-45 here applies the head's coefficients but not the body's, which
-# sit on the .model of a resistor whose value is an expression of its own
-# voltage. The unit then reads -0.02 % and -0.11 % (long) and -0.08 % and
-# -0.56 % (core), far from the kit's coefficients.
-DROPPED = ("ngspice-45 here drops the .model tc1 and tc2 of the kit's behavioural "
-           "xhigh_po body, so a unit is nearly flat over temperature")
+# The combined set puts the body's coefficients on the .model of a resistor
+# whose value is an expression of its own voltage, and ngspice-45 here
+# drops them there while it keeps the heads'. A unit of that set then reads
+# -0.02 % and -0.11 % (long) and -0.08 % and -0.56 % (core), far from the
+# kit's coefficients. libs.tech/ngspice writes them on the instance line,
+# where they apply.
+DROPPED = ("the combined set's xhigh_po body carries tc1 and tc2 on its .model, which "
+           "ngspice-45 here drops, so a unit is nearly flat over temperature")
 
 READING = re.compile(r"^(?:long|core)_ohm = (\S+)$", re.MULTILINE)
 
@@ -61,12 +71,10 @@ def percent(values):
     return (cold / room - 1) * 100, (hot / room - 1) * 100
 
 
-@pytest.fixture(scope="module")
-def simulated(tmp_path_factory):
+def simulate(folder, model_set):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    lib = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    folder = tmp_path_factory.mktemp("resistor_tc")
+    lib = os.path.join(os.environ["PDK_ROOT"], f"sky130A/libs.tech/{model_set}/sky130.lib.spice")
     (folder / "unit.sp").write_text(DECK.format(lib=lib))
     result = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=300)
@@ -74,11 +82,30 @@ def simulated(tmp_path_factory):
     return readings(result.stdout)
 
 
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("resistor_tc"), "combined")
+
+
+@pytest.fixture(scope="module")
+def second_set(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("resistor_tc_ngspice"), "ngspice")
+
+
 @pytest.mark.xfail(strict=True, reason=DROPPED)
 @pytest.mark.parametrize("unit", sorted(UNITS))
 def test_unit_follows_kit_coefficients(simulated, unit):
     _, cold, hot = UNITS[unit]
     measured = percent(simulated[unit])
+    assert measured[0] == pytest.approx(cold, abs=TOLERANCE)
+    assert measured[1] == pytest.approx(hot, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("unit", sorted(UNITS))
+def test_second_set_unit_follows_kit_coefficients(second_set, unit):
+    # the row tc_ppm_resistor_tc runs on this set
+    cold, hot = SECOND_SET[unit]
+    measured = percent(second_set[unit])
     assert measured[0] == pytest.approx(cold, abs=TOLERANCE)
     assert measured[1] == pytest.approx(hot, abs=TOLERANCE)
 

@@ -10,7 +10,7 @@ import textwrap
 from datetime import date
 from pathlib import Path
 
-from . import loop, mismatch, table
+from . import kitdeck, loop, mismatch, table
 from .tc import SweepError, box_tc, read_sweep
 
 PROGRAM = "python -m yucca.characterise"
@@ -71,8 +71,21 @@ def main(argv=None):
     monte.add_argument("--doc", help="document whose mc500 section is written")
     monte.add_argument("--commit", default="an unnamed commit", help="what the run was made at")
     design_inputs(monte)
+    bench = commands.add_parser(
+        "deck", help="a bench deck as a command bench of the sign-off",
+        description="Runs a bench deck on the corner that the sign-off's environment names "
+                    "(SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR), on the kit's combined models as the "
+                    "header gives them or on libs.tech/ngspice with the same corner files, and prints "
+                    "the deck's figures. Exits 2 when the run gives no figures.")
+    bench.add_argument("deck", help="the bench deck, with its title line")
+    bench.add_argument("--models", choices=kitdeck.MODEL_SETS, default="combined")
+    bench.add_argument("--grid-points", type=int, metavar="N", help="temperatures of the tc grid")
+    bench.add_argument("--tighten", type=float, metavar="FACTOR", help="divide reltol, vntol and abstol")
+    bench.add_argument("--kit", help="the kit's folder (default $PDK_ROOT/$PDK)")
     options = parser.parse_args(argv)
 
+    if options.command == "deck":
+        return deck_figures(options)
     if options.command == "mc500":
         return monte_carlo(options)
     if options.command == "mismatch":
@@ -103,6 +116,35 @@ def main(argv=None):
     if options.limit is not None and figure > options.limit:
         print(f"{PROGRAM}: {figure:.9g} ppm/C exceeds the limit of {options.limit:g}", file=sys.stderr)
         return 1
+    return 0
+
+
+def deck_figures(options):
+    try:
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SweepError(f"{', '.join(missing)} not set; the sign-off runs this command")
+        header_path, netlist, folder = (os.environ[name] for name in names)
+        try:
+            header = Path(header_path).read_text()
+            text = Path(options.deck).read_text()
+        except OSError as error:
+            raise SweepError(f"cannot read {error.filename}: {error.strerror}") from None
+        if options.models == "ngspice":
+            header = kitdeck.ngspice_header(header, kit_folder(options.kit))
+        if options.grid_points is not None:
+            text = kitdeck.regrid(text, options.grid_points)
+        if options.tighten is not None:
+            text = kitdeck.tighten(text, options.tighten)
+        corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+        title = f"{Path(options.deck).name} on the {options.models} model set at {corner}"
+        found = kitdeck.run(kitdeck.compose(title, header, netlist, kitdeck.deck_body(text)), folder)
+    except SweepError as error:
+        print(f"{PROGRAM}: {error}", file=sys.stderr)
+        return 2
+    for name, value in found.figures.items():
+        print(f"{name} = {value:.9g}")
     return 0
 
 
