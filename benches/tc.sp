@@ -6,7 +6,12 @@
 * this circuit, not even from the solution at a neighbouring temperature,
 * so ngspice falls back to gmin stepping at every point; noopiter skips
 * the direct iterations that would fail. Gmin stepping ignores the node
-* set, so every point is held to the conducting state below.
+* set, so every point is held to the conducting state below. On the kit's
+* libs.tech/ngspice models both kinds of gmin stepping can fail, and the
+* source stepping after them then lands on a state with VREF near 1.6 V
+* (fs, 27 C); a point outside the conducting state is solved once more
+* with gmin at 1e-15, which reached the conducting state at every such
+* point seen, and the bench prints how many points needed it.
 *
 * VREF is solved at 27 C and on a grid of seven temperatures from -40 to
 * 125 C. Where the greatest or least VREF of the grid lies inside it, a
@@ -29,14 +34,17 @@ XDUT vdda 0 vccd en vref ibias yucca_bandgap
 let grid = vector(7) * 165 / 6 - 40
 
 * Results live in vectors made before the first analysis, which outlast
-* the later ones: VREF and R3 margin at every grid point, then the point
-* index, VREF and margin at 27 C, and the temperature, VREF and margin of
-* the refined greatest and least VREF (-1000 C where none is refined).
+* the later ones: VREF and R3 margin at every grid point and at 27 C, the
+* refined greatest and least VREF, in that order, and the point index,
+* the count of second solutions and the refined temperatures (-1000 C
+* where none is refined).
 let vref_grid = grid * 0
 let margin_grid = grid * 0
-let state = vector(9)
-let state[3] = -1000
-let state[6] = -1000
+let vref_extra = vector(3) * 0
+let margin_extra = vector(3) * 0
+let extra = vector(3) * 0 - 1000
+let extra[0] = 27
+let state = vector(3) * 0
 
 * Every point must be the enabled, conducting state: VREF within 20 % of
 * 0.6 V and at least half of VT ln 8 across R3, so that neither the
@@ -44,20 +52,23 @@ let state[6] = -1000
 foreach celsius $&grid
   option temp = $celsius
   op
-  let index = state[0]
   let vref_now = v(vref)
+  let margin_now = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * ($celsius + 273.15) * ln(8)
+  let outside = (vref_now lt 0.48) + (vref_now gt 0.72) + (margin_now lt 0)
+  if outside > 0
+    option gmin = 1e-15
+    op
+    option gmin = 1e-12
+    let state[1] = state[1] + 1
+    let vref_now = v(vref)
+    let margin_now = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * ($celsius + 273.15) * ln(8)
+  end
+  let index = state[0]
   let vref_grid[index] = vref_now
-  let margin_grid[index] = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * ($celsius + 273.15) * ln(8)
+  let margin_grid[index] = margin_now
   echo "point $celsius $&vref_now"
   let state[0] = state[0] + 1
 end
-
-option temp = 27
-op
-let vref_now = v(vref)
-let state[1] = vref_now
-let state[2] = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * 300.15 * ln(8)
-echo "point 27 $&vref_now"
 
 * extremes of the grid, the first of a tie
 let last = length(grid) - 1
@@ -80,7 +91,7 @@ if high_at > 0
   if high_at < last
     let curvature = vref_grid[high_at - 1] - 2 * vref_grid[high_at] + vref_grid[high_at + 1]
     if curvature < 0
-      let state[3] = grid[high_at] + step * (vref_grid[high_at - 1] - vref_grid[high_at + 1]) / (2 * curvature)
+      let extra[1] = grid[high_at] + step * (vref_grid[high_at - 1] - vref_grid[high_at + 1]) / (2 * curvature)
     end
   end
 end
@@ -88,55 +99,57 @@ if low_at > 0
   if low_at < last
     let curvature = vref_grid[low_at - 1] - 2 * vref_grid[low_at] + vref_grid[low_at + 1]
     if curvature > 0
-      let state[6] = grid[low_at] + step * (vref_grid[low_at - 1] - vref_grid[low_at + 1]) / (2 * curvature)
+      let extra[2] = grid[low_at] + step * (vref_grid[low_at - 1] - vref_grid[low_at + 1]) / (2 * curvature)
     end
   end
 end
 
-foreach slot 3 6
-  let refine = state[$slot]
-  if refine > -1000
-    option temp = $&refine
+* 27 C and the refined extremes
+let state[0] = 0
+foreach celsius $&extra
+  if $celsius > -1000
+    option temp = $celsius
     op
     let vref_now = v(vref)
-    let state[$slot + 1] = vref_now
-    let state[$slot + 2] = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * (state[$slot] + 273.15) * ln(8)
-    let refine = state[$slot]
-    echo "point $&refine $&vref_now"
+    let margin_now = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * ($celsius + 273.15) * ln(8)
+    let outside = (vref_now lt 0.48) + (vref_now gt 0.72) + (margin_now lt 0)
+    if outside > 0
+      option gmin = 1e-15
+      op
+      option gmin = 1e-12
+      let state[1] = state[1] + 1
+      let vref_now = v(vref)
+      let margin_now = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * ($celsius + 273.15) * ln(8)
+    end
+    let index = state[0]
+    let vref_extra[index] = vref_now
+    let margin_extra[index] = margin_now
+    echo "point $celsius $&vref_now"
   end
+  let state[0] = state[0] + 1
 end
 
 * box method, (max - min) / (VREF at 27 C * 165 C)
 let high = vecmax(vref_grid)
 let low = vecmin(vref_grid)
 let conducting = vecmin(margin_grid)
-if state[1] > high
-  let high = state[1]
-end
-if state[1] < low
-  let low = state[1]
-end
-if state[2] < conducting
-  let conducting = state[2]
-end
-if state[3] > -1000
-  if state[4] > high
-    let high = state[4]
+let index = 0
+while index < 3
+  if extra[index] > -1000
+    if vref_extra[index] > high
+      let high = vref_extra[index]
+    end
+    if vref_extra[index] < low
+      let low = vref_extra[index]
+    end
+    if margin_extra[index] < conducting
+      let conducting = margin_extra[index]
+    end
   end
-  if state[5] < conducting
-    let conducting = state[5]
-  end
-end
-if state[6] > -1000
-  if state[7] < low
-    let low = state[7]
-  end
-  if state[8] < conducting
-    let conducting = state[8]
-  end
+  let index = index + 1
 end
 
-let tc_ppm = (high - low) / (state[1] * 165) * 1e6
+let tc_ppm = (high - low) / (vref_extra[0] * 165) * 1e6
 if conducting < 0
   let tc_ppm = 1000
 end
@@ -149,12 +162,14 @@ end
 
 let vref_min_v = low
 let vref_max_v = high
-let vref_27c_v = state[1]
+let vref_27c_v = vref_extra[0]
 let r3_margin_mv = conducting * 1000
+let second_solutions = state[1]
 print tc_ppm
 print vref_min_v
 print vref_max_v
 print vref_27c_v
 print r3_margin_mv
+print second_solutions
 .endc
 .end

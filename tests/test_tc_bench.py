@@ -81,3 +81,16 @@ def test_grid_points_are_those_of_the_bench(tmp_path):
 def test_missing_core_nets_void_the_run(tmp_path):
     code, output, _ = run_deck("tc", block(line(0.6, 0), nets=False), tmp_path)
     assert code != 0 or "Error" in output
+
+
+def test_point_outside_is_solved_again_and_still_fails(tmp_path):
+    # VREF jumps to 0.8 V at the grid point of 70 C, whatever gmin is, and
+    # the refinement of that peak solves 70 C again
+    found = clean("tc", block("temper > 69 && temper < 71 ? 0.8 : 0.6"), tmp_path)
+    assert found["second_solutions"] == 2
+    assert found["tc_ppm"] == 1000
+
+
+def test_clean_points_need_no_second_solution(tmp_path):
+    found = clean("tc", block(line(0.6, 20e-6)), tmp_path)
+    assert found["second_solutions"] == 0
