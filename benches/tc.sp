@@ -7,11 +7,13 @@
 * so ngspice falls back to gmin stepping at every point; noopiter skips
 * the direct iterations that would fail. Gmin stepping ignores the node
 * set, so every point is held to the conducting state below. On the kit's
-* libs.tech/ngspice models both kinds of gmin stepping can fail, and the
-* source stepping after them then lands on a state with VREF near 1.6 V
-* (fs, 27 C); a point outside the conducting state is solved once more
-* with gmin at 1e-15, which reached the conducting state at every such
-* point seen, and the bench prints how many points needed it.
+* libs.tech/ngspice models both kinds of gmin stepping and the source
+* stepping after them can fail, and ngspice then takes the end of a short
+* transient from zero, with VREF near 1.4 to 1.8 V, as the operating point
+* (fs, 27 and 70 C). A point outside the conducting state is solved once
+* more with gmin at 1e-15, and if it is still outside, at 0.01 C above its
+* temperature, where VREF moves by less than 1 uV and the solver takes
+* another path. The bench prints how many second solutions it needed.
 *
 * VREF is solved at 27 C and on a grid of seven temperatures from -40 to
 * 125 C. Where the greatest or least VREF of the grid lies inside it, a
@@ -62,6 +64,15 @@ foreach celsius $&grid
     let state[1] = state[1] + 1
     let vref_now = v(vref)
     let margin_now = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * ($celsius + 273.15) * ln(8)
+    let outside = (vref_now lt 0.48) + (vref_now gt 0.72) + (margin_now lt 0)
+  end
+  if outside > 0
+    let nudged = $celsius + 0.01
+    option temp = $&nudged
+    op
+    let state[1] = state[1] + 1
+    let vref_now = v(vref)
+    let margin_now = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * ($celsius + 273.16) * ln(8)
   end
   let index = state[0]
   let vref_grid[index] = vref_now
@@ -120,6 +131,15 @@ foreach celsius $&extra
       let state[1] = state[1] + 1
       let vref_now = v(vref)
       let margin_now = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * ($celsius + 273.15) * ln(8)
+      let outside = (vref_now lt 0.48) + (vref_now gt 0.72) + (margin_now lt 0)
+    end
+    if outside > 0
+      let nudged = $celsius + 0.01
+      option temp = $&nudged
+      op
+      let state[1] = state[1] + 1
+      let vref_now = v(vref)
+      let margin_now = v(xdut.vy) - v(xdut.xcore.vq2) - 0.5 * 8.617333e-5 * ($celsius + 273.16) * ln(8)
     end
     let index = state[0]
     let vref_extra[index] = vref_now

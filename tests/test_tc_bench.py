@@ -84,11 +84,20 @@ def test_missing_core_nets_void_the_run(tmp_path):
 
 
 def test_point_outside_is_solved_again_and_still_fails(tmp_path):
-    # VREF jumps to 0.8 V at the grid point of 70 C, whatever gmin is, and
-    # the refinement of that peak solves 70 C again
+    # VREF jumps to 0.8 V from 69 to 71 C, whatever gmin is: the grid point
+    # of 70 C is solved at gmin 1e-15 and at 70.01 C, and the refinement of
+    # that peak at 70 C needs both again
     found = clean("tc", block("temper > 69 && temper < 71 ? 0.8 : 0.6"), tmp_path)
-    assert found["second_solutions"] == 2
+    assert found["second_solutions"] == 4
     assert found["tc_ppm"] == 1000
+
+
+def test_point_outside_at_its_temperature_is_solved_beside_it(tmp_path):
+    # VREF is wrong only within 5 mC of 70 C, so the solution at 70.01 C stands
+    found = clean("tc", block("temper > 69.995 && temper < 70.005 ? 0.8 : 0.6"), tmp_path)
+    assert found["second_solutions"] == 2
+    assert found["tc_ppm"] == pytest.approx(0, abs=1e-6)
+    assert found["vref_max_v"] == pytest.approx(0.6, abs=1e-9)
 
 
 def test_clean_points_need_no_second_solution(tmp_path):

@@ -9,6 +9,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .mismatch import parse_figures
 from .tc import SweepError
 
 MODEL_SETS = ("combined", "ngspice")
@@ -23,7 +24,6 @@ set ngbehavior=hsa
 
 GRID = re.compile(r"^let grid = vector\((\d+)\) \* 165 / (\d+) - 40$", re.MULTILINE)
 TOLERANCES = re.compile(r"^\.option noopiter reltol=(\S+) vntol=(\S+) abstol=(\S+)$", re.MULTILINE)
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)$", re.IGNORECASE)
 KEPT = re.compile(r"^(\*|\.param\s|\.option\s|\.options\s|\.temp\s)", re.IGNORECASE)
@@ -149,24 +149,13 @@ def compose(title, header, netlist, body):
 
 def figures(log):
     """Every 'name = number' line of an ngspice log; an error line fails the run."""
-    found = {}
     for number, line in enumerate(log.splitlines(), start=1):
         if "Error" in line:
             raise DeckError(f"log line {number}: {line.strip()}")
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            value = float(value)
-        except ValueError:
-            raise DeckError(f"log line {number}: {name} is not a number: {value!r}") from None
-        if not math.isfinite(value):
-            raise DeckError(f"log line {number}: {name} is not finite: {value!r}")
-        found[name] = value
-    if not found:
-        raise DeckError("the run printed no figure")
-    return found
+    try:
+        return parse_figures(log, "the log")
+    except SweepError as error:
+        raise DeckError(str(error)) from None
 
 
 def run(deck, folder, ngspice="ngspice"):

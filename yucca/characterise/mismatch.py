@@ -60,6 +60,10 @@ def read_figures(path):
         text = Path(path).read_text()
     except OSError as error:
         raise SweepError(f"{path}: {error.strerror}") from None
+    return parse_figures(text, path)
+
+
+def parse_figures(text, where):
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
         found = FIGURE.match(line)
@@ -69,14 +73,14 @@ def read_figures(path):
         try:
             value = float(value)
         except ValueError:
-            raise SweepError(f"{path}, line {number}: {name} = {found.group(2)!r} is not a number") from None
+            raise SweepError(f"{where}, line {number}: {name} = {found.group(2)!r} is not a number") from None
         if not math.isfinite(value):
-            raise SweepError(f"{path}, line {number}: {name} is not finite")
+            raise SweepError(f"{where}, line {number}: {name} is not finite")
         if name in figures and figures[name] != value:
-            raise SweepError(f"{path}, line {number}: {name} is printed twice with different values")
+            raise SweepError(f"{where}, line {number}: {name} is printed twice with different values")
         figures[name] = value
     if not figures:
-        raise SweepError(f"{path}: no figures")
+        raise SweepError(f"{where}: no figures")
     return figures
 
 
