@@ -44,6 +44,10 @@ enable, VCCD and shifter benches were built (Section 10). Its figures are
 listed at every corner and temperature in "Yucca Bandgap Schematic",
 Sections 2 to 8, which hold the MC run's figures no longer, except the
 mismatch figures of Section 5, which are the MC run's and ``make mc500``'s.
+The run named "the repair run" is ``make test`` by .ci/run on a clean clone
+of main at commit c9d69c0, pinned to two cores, after the review
+repairs of Section 11; it replaces the start-up run as the source of those
+Sections' figures where the two differ.
 
 2 Findings
 ==========
@@ -80,22 +84,30 @@ the test or run that covers each.
        fs, -40 C, all settled in 9.82 to 12.55 us. The extracted items
        stand in signoff/pending.
    * - R2
-     - ngspice drops the temperature coefficient of xhigh_po
+     - The kit's combined model set loses the temperature coefficient of
+       xhigh_po under ngspice-45
      - The plan withdrew the finding, but on this machine it holds for the
-       body of the unit (case T1). A 2.85 x 18.94 um unit reads 13.602,
-       13.605 and 13.589 kOhm at -40, 27 and 125 C (tt), where the body's
-       tc1 and tc2 give +11.0 % and -11.7 %.
+       body of the unit on the combined set, which signoff simulates (case
+       T1). A 2.85 x 18.94 um unit of that set reads 13.602, 13.605 and
+       13.589 kOhm at -40, 27 and 125 C (tt), where the body's tc1 and tc2
+       give +11.0 % and -11.7 %. libs.tech/ngspice writes the same
+       coefficients on the instance line, where they apply.
      - high
-     - The signed-off figures are those of the kit as ngspice applies it.
-       R2 / R3 is set at 9.6, between the best ratio of those runs (9.8)
-       and that of runs with the coefficient restored (9.6), and the
-       difference stays open in signoff/pending.
-     - tests/test_resistor_tc.py holds the long unit to +11.0 % and -11.7 %
-       and the core's 3.8 um unit to +10.6 % and -11.9 % (hand calculation
-       with the heads' own coefficients), within 0.3 %. Both fail here and
-       are kept as strict xfails. The row yucca:test:xhigh_po_tc stays in
-       signoff/pending with the readings, and yucca:spec:tc_ppm_resistor_tc
-       with the exploration's figures.
+     - The block meets its temperature row on both sets. tc_ppm runs on
+       the combined set as signoff gives it, and the own row
+       tc_ppm_resistor_tc (at most 60 ppm/C at every locked corner) runs
+       the same tc deck on libs.tech/ngspice through a command bench, with
+       the process section, supply, VCCD and resistor and capacitor corner
+       files of signoff's own header for that corner. R2 / R3 stays at 9.6
+       until the study.
+     - tests/test_resistor_tc.py holds the libs.tech/ngspice unit to
+       +10.9 % and -11.6 % (the long unit) and +10.5 % and
+       -11.2 % (the core's 3.8 um unit) within 0.3 %, by hand calculation
+       with that set's end resistance, which carries no coefficient, and keeps the combined set's flat readings as strict
+       xfails (row yucca:test:xhigh_po_tc). In the repair run
+       tc_ppm_resistor_tc/schematic reads 18.96, 29.52, 17.93, 18.95 and 18.97 ppm/C at
+       tt, ss, ff, sf and fs. The extracted
+       item waits in signoff/pending.
    * - R3
      - The amplifier's self-bias defines no current
      - Self-biased sinks give I_branch = I_sink - I_tail/2, which runs away
@@ -342,9 +354,9 @@ requirements, the locked specification and the plan alone.
      - One common unit short enough for steps of 0.1, or R2 completed by a
        parallel pair. The study chooses the unit and the counts.
      - The common unit is 2.85 x 3.8 um (2.77 kOhm at tt) with R3 of 10
-       units. The centroid arrangement can centre only one odd count (case
-       T2), so R1 = R2 is even and R2 / R3 moves in steps of 0.2. The
-       study's variable is not built yet, listed in signoff/pending.
+       units. The arrays place odd counts on three rows (case H3), so
+       R2 / R3 can move in steps of 0.1. The study's variable is not built
+       yet (issue 17), listed in signoff/pending.
    * - L2
      - With 17.5 and 13 mV um and 2000 um2 of input device, the sinks and
        loads bring the amplifier to 0.69 mV and the block to 0.82 %.
@@ -415,22 +427,24 @@ built. Each is fixed or held open as stated.
        the heads move with temperature. The same readings came from plain
        ngspice with the kit's full library and from ``signoff sim``.
      - Nothing in the repository may patch the kit. R2 / R3 is chosen to
-       hold the limit both ways: 9.6 reads 32.0 to 36.6 ppm/C as signed
-       off and 17.4 to 20.5 ppm/C in a run of the same benches with a copy
-       of the kit's resistor model, made outside the repository, that
-       carries tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body's instance line
-       (exploration of 2026-12-25, not repeatable from the repository).
-     - tests/test_resistor_tc.py (strict xfails, and a test that the heads
-       alone move as their coefficients give). Rows yucca:test:xhigh_po_tc
-       and yucca:spec:tc_ppm_resistor_tc in signoff/pending.
+       hold the limit on both of the kit's model sets. The exploration
+       that first measured the second set, with a copy of the kit's
+       resistor model made outside the repository, is replaced by the row
+       tc_ppm_resistor_tc, whose bench runs the tc deck on the kit's own
+       libs.tech/ngspice models (case R2).
+     - tests/test_resistor_tc.py (strict xfails for the combined set, a
+       test that the heads alone move as their coefficients give, and the
+       libs.tech/ngspice unit held to its coefficients). The row
+       yucca:test:xhigh_po_tc in signoff/pending.
    * - T2
      - The point-symmetric arrangement of the resistor and MOS arrays can
        centre only one odd unit count, so the plan's R1 = R2 = 19 units of
        13.42 kOhm cannot be drawn, and with that unit R2 / R3 can only be
        9.0 or 10.0 (69 to 77 ppm/C in the plan's ideal core).
-     - A 3.8 um unit with R3 of 10 units, R1 = R2 = 96 and R4 = 48.
-     - The render fails with the primitive's message for two odd counts;
-       the centroid check on yucca_res_core (0.0 nm in the primitives run).
+     - A 3.8 um unit with R3 of 10 units, R1 = R2 = 96 and R4 = 48. The
+       arrays now place any counts on one or three rows (case H3).
+     - The centroid check on yucca_res_core (0.0 nm in the primitives run),
+       and on the three-row arrays of case H3.
    * - T3
      - A start-up comparator on VY and VQ2 leaves its input range when an
        enable transient drives the mirror hard: VY rose past the PMOS
@@ -452,12 +466,13 @@ built. Each is fixed or held open as stated.
        default first iteration overflowed in the resistor's expression at
        tt.
      - The tc and iq benches start from a node set in the conducting state.
-       ngspice solves each point of the temperature sweep again with gmin
-       stepping, so the node set steers the first point most. The tc bench
-       sweeps up and down and prints 1000 when the sweeps
-       differ by more than 1 ppm/C, when any point's VREF leaves 0.48 to
-       0.72 V, or when the drop across R3 falls below half of VT ln 8. The
-       iq bench prints a failing current and margin on the same checks.
+       ngspice solves every temperature of the tc bench from the start with
+       gmin stepping, which ignores the node set, so the bench holds every
+       point to the conducting state. A point outside it is solved once
+       more with gmin at 1e-15, and the bench prints 1000 when any point's
+       VREF still leaves 0.48 to 0.72 V or the drop across R3 falls below
+       half of VT ln 8 (case H2). The iq bench prints a failing current and
+       margin on the same checks.
      - The AC run at all five corners, and the fault pnp_array_1to1,
        whose 1:1 array leaves no drop across R3 and fails spec:tc_ppm.
    * - T5
@@ -760,3 +775,160 @@ run unless the row names another.
      - ``make crossings`` on the tree of commit ba921f2; the row
        yucca:crossing:passives_transistors in signoff/pending with its
        figure. Every other row run at the crossings is met.
+
+11 Review after the AC benches
+==============================
+
+The findings below are those of the review after the AC benches ("Design
+Review of the Yucca Bandgap Plan", Section 9). Figures after each fix come
+from the repair run unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - The dummy check read rows along x only. A matched-row cell turned by
+       90 degrees (both resistor arrays, both mirrors, both pairs, the
+       cascode row and the sink) failed its dummy check, every row read as
+       one device without dummies, while rings and centroids passed.
+     - Every device carries the axis along which its two terminal pieces
+       flank it. Rows run along the channel of a MOS device and across the
+       length of a resistor, so each device is read along its own axis
+       whichever way its cell is turned. A PNP has no direction, so a PNP
+       array must end in dummies along both axes, which its ring of
+       dummies does.
+     - tests/test_dummy_orientation.py builds every catalogued cell that
+       declares dummies (12 cells) with Magic and writes each in the eight
+       orientations of klayout.db: every one passes every check it
+       declares. The same cells turned by R90 with the dummy at one end
+       erased, and by M45 with the other, fail the dummy check with one
+       fault naming the missing end.
+   * - H2
+     - The tc figure carried solver noise: two points of a sweep at tt lay
+       0.1 and 0.4 mV off the curve, and the figure moved from 34.46 to
+       33.55 ppm/C when the tolerances were tightened.
+     - Every point is solved from the start by gmin stepping (noopiter),
+       at reltol = 1e-4, vntol = 1e-7 and abstol = 1e-13. In probes of the
+       old deck's 5 C sweep at tt, one point (70 C) lay 0.27 mV off a
+       quartic fit of the others with the default iteration, and no point
+       lay more than 0.5 uV off it once every point was solved by gmin
+       stepping.
+     - ``make tc_study`` at commit e1d9ac5, with the tightened runs of
+       libs.tech/ngspice at ff and fs made again at c9d69c0 ("Yucca
+       Bandgap Schematic", Section 10): tolerances divided by ten move no
+       corner by more than 0.0005 ppm/C on either model set, against the
+       0.2 ppm/C allowed, and the bench lies within 0.013 ppm/C of a 5 C
+       grid at tt and ss. In the study's own run the tightened fs point at
+       70 C on libs.tech/ngspice stayed outside the conducting state after
+       the second solution at gmin = 1e-15 (figure 1000), which led to the
+       solution 0.01 C beside the point; the runs made again needed two
+       second solutions each and read 17.932 and 18.972 ppm/C.
+   * - H3
+     - The core array could centre only one odd count, so R1 = R2 stayed
+       even and R2 / R3 moved in steps of 0.2.
+     - The arrangement places any counts on one or three rows and an odd
+       number of columns: one odd device at the centre, the others in
+       balanced triples paired with their mirror images, filler dummies in
+       spare slots, and on three rows a share of the middle row for every
+       device that lets its units chain in series. Counts that cannot be
+       arranged are refused with the device and its count named, and
+       nothing is written.
+     - yucca_res_core_97 (97:97:10:48) and yucca_res_core_97_11
+       (97:97:11:48) in signoff/primitives.toml. In the repair run both pass
+       DRC and LVS (261 devices each), R2 / R3 reads 9.700 and 8.818 and
+       R4 / R2 0.4948 against 0.5 % bounds about 97:10, 97:11 and 48:97,
+       every centroid lies 0.0 nm from its partners, and the fault
+       resistor_off_centroid_odd is caught on yucca_res_core_97 (10.0 nm,
+       and 9.1 nm on yucca_res_core_97_11) as resistor_off_centroid still
+       is on yucca_res_core.
+       tests/test_primitives.py places and chains many count sets on one
+       and three rows, every device within 5 nm of the centre, and refuses
+       the counts it cannot place, with nothing written.
+   * - H4
+     - The locked ff and ss corners add the kit's low and high resistor and
+       capacitor files and move VCCD, so the iq bench read 26.68 and
+       19.81 uA there, where the kit's plain process sections give 22.81
+       and 22.67 uA.
+     - "Yucca Bandgap Schematic", Section 11, lists what each corner
+       carries, from a run's header, and the second model set's row uses
+       the same corner files.
+     - tests/test_kitdeck.py moves signoff's headers of tt and ss onto
+       libs.tech/ngspice and holds the process section, the resistor and
+       capacitor files, the supply and VCCD; a header it cannot map
+       fails. The row tc_ppm_resistor_tc in the repair run.
+   * - H5
+     - Under signoff's start-up file (ngbehavior=hsa) every point of the
+       tc sweep was solved again with gmin stepping: 68 operating points,
+       61 s at tt on one core.
+     - One pass over seven temperatures from -40 to 125 C, 27 C, and the
+       vertex of the parabola through an inner extreme and its neighbours,
+       which is solved as well: nine or ten operating points.
+     - Under signoff on one core, each run on a core of its own, tc took
+       8.7 to 13.6 s a corner (8.4 s at tt with nothing else running):
+       met. tc_resistor_tc took 58 to 154 s a corner (fs longest): not
+       met, because on libs.tech/ngspice every operating point falls back
+       to true gmin stepping after dynamic gmin stepping fails, about 9 s
+       a point; it stands in signoff/pending as yucca:time:tc_resistor_tc.
+       The README's CI table gives both.
+
+12 Review of the next four work orders
+======================================
+
+The findings below are those of the review of the work orders for the
+study, the ports and the layouts ("Design Review of the Yucca Bandgap
+Plan", Section 10). Only V1 is run in this issue; each of the others names
+the issue that will run it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - A full study trial (tc at ten corners, iq, 20 mismatch samples and
+       the loop) would take 470 to 730 s on one core, so three trials on
+       two workers and a PostgreSQL pair would not fit CI with the Monte
+       Carlo and start-up benches.
+     - CI tests the study's machinery with real trials of the iq bench at
+       tt only. The tc bench is made fast (case H5), and the CI budget is
+       rebuilt from measured run times.
+     - The README's CI table of run times and counts, with the projected
+       2-core time (this issue). The CI study step is issue 17's.
+   * - V2
+     - Once the core is drawn, signoff simulates its extracted netlist in
+       every bench that holds it, and the devices are renumbered, so the
+       iq and amp benches, which read @m vectors by name, would void
+       supply_current, mirror_saturation and amp_bias_ratio.
+     - The benches move to labelled nets, ports and a replica or stepped
+       margin, held against the old route at every corner of one
+       temperature.
+     - Issue 18, before the core's layout. Not run yet; the pending rows
+       of amp_bias_ratio and startup_current name it.
+   * - V3
+     - startup_gate_vss patches only the core's template and
+       amp_pair_minimum only the sizing, so with the drawn cells
+       extracted neither fault would be caught.
+     - Such faults patch the layout generator too and rebuild the layouts.
+     - Issues 19 and 20. Not run yet; the pending rows of both faults
+       name it.
+   * - V4
+     - The level shifter's input inverter has its PMOS body at VCCD, the
+       loads and detector at VDDA, so one n-well ring would change a body
+       terminal or short VCCD to VDDA.
+     - Two n-well rings, one on each supply.
+     - Issue 20, LVS of the shifter and the ring check on both wells. Not
+       run yet.
+   * - V5
+     - .ci/run runs as root, Debian's initdb refuses root, and the
+       PostgreSQL binaries are not on PATH after install.
+     - initdb and the server run through ``runuser -u postgres`` in a
+       folder owned by that user, found with ``pg_config --bindir``.
+     - Issue 17, the CI study on PostgreSQL. Not run yet.

@@ -47,9 +47,10 @@ stated range stops the build with an error that names the parameter.
      - n of 8, 24 or 48
    * - resistor_array
      - xhigh_po units of one length interleaved in common centroid, a dummy
-       at both ends of every row, substrate ring
+       at both ends of every row, filler dummies in spare slots, substrate
+       ring
      - unit counts per resistor, width 1.41, 2.85 or 5.73 um, length 2 to
-       200 um, 1 or 2 rows
+       200 um, 1, 2 or 3 rows, columns (default the fewest that work)
    * - mos_row
      - g5v0d10v5 units in common centroid or interdigitated, a dummy at both
        ends of every row, a tap strap under every row, tap ring, each net on
@@ -71,6 +72,19 @@ stated range stops the build with an error that names the parameter.
        straight or L wires of one layer
      - layers, rectangle, points, width
 
+A resistor array of two rows takes even counts only, each unit paired with
+its mirror image through the array's centre. On one or three rows and an odd
+number of columns any counts can be placed. One device with an odd count
+takes the centre slot, and every other odd count is balanced by a triple of
+units whose positions sum to the centre, such as (2a, 0), (-a, 1) and
+(-a, -1) in column and row pitches, whose mirror image serves a second odd
+device. Spare slots hold filler dummies tied to VSS, placed by the same
+rules. On three rows a unit joins the routing channels below and above it,
+so the units of one resistor must form a path through the four channels
+that uses each unit once. The arrangement gives every device a share of the
+middle row for which that path exists, and counts for which it cannot are
+refused with the device and its count named.
+
 A unit of a MOS row is a series stack of segments with one gate, because the
 kit's model bins for g5v0d10v5 end at L = 20.2 um. Each segment is one
 generated device, the middle diffusions of a stack are joined on met1, and the
@@ -89,7 +103,9 @@ more units.
 The catalogued cells, at the block's first-cut sizes and at a second size
 each, are listed below. Area is the bounding box. DRC, pex and the spec rows
 passed for every cell in the primitives run, and so did every layout check
-that the cell declares.
+that the cell declares. The two three-row core arrays were added later and
+passed the same in the repair run ("Yucca Bandgap Design Review",
+Section 1).
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +139,18 @@ that the cell declares.
    * - yucca_res_core
      - R1, R2, R3, R4 of 96, 96, 10, 48 units, 2.85 x 3.8 um, 2 rows
      - 12397.9
+     - pass
+     - ring, dummies, centroid
+   * - yucca_res_core_97
+     - R1, R2, R3, R4 of 97, 97, 10, 48 units, 2.85 x 3.8 um, 3 rows of 85
+       with 3 fillers
+     - 12463.3
+     - pass
+     - ring, dummies, centroid
+   * - yucca_res_core_97_11
+     - R1, R2, R3, R4 of 97, 97, 11, 48 units, 2.85 x 3.8 um, 3 rows of 85
+       with 2 fillers
+     - 12759.1
      - pass
      - ring, dummies, centroid
    * - yucca_res_pair_1p41
@@ -219,7 +247,9 @@ up to the next label. The checks are listed below.
        open ring. The count of rings equals the count declared.
    * - dummies
      - In every row of devices the first and the last device have all
-       terminals on one net.
+       terminals on one net. A row runs along the channel of a MOS device
+       and across the length of a resistor, whichever way the cell is
+       turned, and a PNP array must end in dummies along both axes.
    * - centroid
      - The area centroids of the declared groups lie within 5 nm of each
        other.
@@ -232,7 +262,17 @@ the project. In the primitives run, resistor_off_centroid (the first unit of
 the resistor with the fewest units drawn 100 nm to the right) made the
 centroid check fail at 10.0 nm on yucca_res_core and 33.3 nm on
 yucca_res_pair_1p41, and guard_ring_open (every ring open at its upper left
-corner) made the ring check fail on every ringed cell.
+corner) made the ring check fail on every ringed cell. The same resistor
+fault is entered a second time for the three-row array and fails the
+centroid check there too. In the repair run the fault read 10.0 nm on
+yucca_res_core, 10.0 nm on yucca_res_core_97, 9.1 nm on
+yucca_res_core_97_11 and 33.3 nm on yucca_res_pair_1p41.
+
+Every cell that declares dummies was written in the eight orientations of
+klayout.db (R0, R90, R180 and R270 and their mirrors) by
+tests/test_dummy_orientation.py, and passed every check it declares in each.
+The same cells turned by 90 degrees with the dummy at one end erased fail
+the dummy check, which names the missing end.
 
 5 Bench figures
 ===============
@@ -298,8 +338,10 @@ schematic without one, so each stands in signoff/pending under a 'tool:' row.
        arrays
 
 The stretch area rows of yucca_pnp_1x8 (1641.8 against 1100 um2),
-yucca_mirror_core (8224.0 against 6000), yucca_pair_cq_50x20 (8595.4 against
-6000) and yucca_mim_vref (6066.5 against 5000) are missed. The MIM's plates
+yucca_res_core (12397.9 against 8000), yucca_res_core_97 (12463.3 against
+8000), yucca_res_core_97_11 (12759.1 against 8000), yucca_mirror_core
+(8224.0 against 6000), yucca_pair_cq_50x20 (8595.4 against 6000) and
+yucca_mim_vref (6066.5 against 5000) are missed. The MIM's plates
 alone take about 4970 um2 for 10 pF, and the dummies, straps, tracks and
 rings of the mirror and pair cost about as much again as their gates. Magic's
 extraction counts the MIM's met4 top plate over the met3 bottom plate as

@@ -34,9 +34,10 @@ its threshold spread to the input than at the sizes of commit c170251
 mirror, and 2 pF of compensation ties GATE to VDDA.
 
 The main quantities of the schematic at tt, 3.3 V and 27 C are listed below.
-They come from the start-up run of Section 2, except the offset, which the
+They come from the repair run of Section 2, except the offset, which the
 offset bench gives (``signoff sim`` at commit ac69fd8), and the comparison
-of Section 3.
+of Section 3. The repair run changed no device, and its figures other than
+those of the tc bench equal the start-up run's that Sections 3 to 8 give.
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +50,8 @@ of Section 3.
      - 2.30 uA
    * - drop across R3
      - 54.4 mV
+   * - box-method TC, -40 to 125 C
+     - 33.3 ppm/C on the combined models, 19.0 ppm/C on libs.tech/ngspice
    * - VDDA current
      - 23.3 uA
    * - VREF shift for 1 mV at the amplifier input
@@ -73,14 +76,15 @@ of Section 3.
 
 Every figure of the run below is a schematic item of signoff/bandgap.toml.
 The run is ``make test`` by .ci/run on a clean clone of main at commit
-b1476ee, pinned to two cores, called the start-up run in "Yucca Bandgap
+c9d69c0, pinned to two cores, called the repair run in "Yucca Bandgap
 Design Review". The table was written from the spec/values.csv of its
 block sign-off by ``python -m yucca.characterise table --worst``, which
 keeps one line for each row and condition. The margin is the distance
 inside the limit. Each corner runs at its own VDDA (3.3, 3.0, 3.6, 3.0 and
 3.6 V for tt, ss, ff, sf and fs) unless the column gives one. The tc_ppm
-figure spans -40 to 125 C at each corner, so its temperature column gives
-only the corner's own. The amp bench prints six ratios at each point, and
+and tc_ppm_resistor_tc figures span -40 to 125 C at each corner, so their
+temperature column gives only the corner's own, and tc_ppm_resistor_tc runs
+on libs.tech/ngspice (Section 10). The amp bench prints six ratios at each point, and
 the table gives the one farthest from its design value. The three mc_sigma
 rows give sigma over mean of 40 samples, at the temperature in the row's
 name, and mc_conducting gives the least of its 40 samples. The corner of a
@@ -104,9 +108,9 @@ stretch rows, which gate nothing.
      - tt
      - 27
      - corner
-     - 33.28
+     - 33.29
      - at most 60
-     - 26.72
+     - 26.71
      - ppm/C
      - schematic
    * - tc_ppm
@@ -1179,6 +1183,51 @@ stretch rows, which gate nothing.
      - at most 5
      - 2.05
      - ns
+     - schematic
+   * - tc_ppm_resistor_tc
+     - tt
+     - 27
+     - corner
+     - 18.96
+     - at most 60
+     - 41.04
+     - ppm/C
+     - schematic
+   * - tc_ppm_resistor_tc
+     - ss
+     - 27
+     - corner
+     - 29.52
+     - at most 60
+     - 30.48
+     - ppm/C
+     - schematic
+   * - tc_ppm_resistor_tc
+     - ff
+     - 27
+     - corner
+     - 17.93
+     - at most 60
+     - 42.07
+     - ppm/C
+     - schematic
+   * - tc_ppm_resistor_tc
+     - sf
+     - 27
+     - corner
+     - 18.95
+     - at most 60
+     - 41.05
+     - ppm/C
+     - schematic
+   * - tc_ppm_resistor_tc
+     - fs
+     - 27
+     - corner
+     - 18.97
+     - at most 60
+     - 41.03
+     - ppm/C
      - schematic
    * - mirror_saturation
      - tt
@@ -3123,16 +3172,258 @@ and its fix, a VCN of its own, changes the amplifier's bias, which the
 study takes up with the other amplifier sizes. It stands in signoff/pending
 with its figure.
 
-10 Not run
+10 Temperature coefficient
+==========================
+
+The tc bench solves VREF at 27 C and at seven temperatures from -40 to
+125 C, each an operating point of its own. Direct Newton iteration does not
+converge on the closed loop, not even from the solution at a neighbouring
+temperature, so every point is found by gmin stepping, at reltol = 1e-4,
+vntol = 1e-7 and abstol = 1e-13. Where the greatest or the least VREF of
+the grid lies inside it, the vertex of the parabola through that point and
+its two neighbours is solved as well, so that a peak between grid points is
+read at its top. The box-method figure is the spread of all points over
+VREF at 27 C times 165 C. Every point must be the conducting state (VREF
+within 0.48 to 0.72 V, at least half of VT ln 8 across R3); a point outside
+it is solved once more with gmin at 1e-15, and one still outside gives a
+figure of 1000. The bench prints how many points needed the second
+solution.
+
+The kit's two model sets differ in one respect that matters here. The
+combined set, which signoff simulates, carries the xhigh_po body's tc1 and
+tc2 on a .model that ngspice-45 drops for a resistor whose value is an
+expression of its own voltage, so its resistors are nearly flat over
+temperature. libs.tech/ngspice writes the same coefficients on the instance
+line, where they apply, as in silicon. The row tc_ppm_resistor_tc runs the
+same deck on the same netlist on that set, through the command bench
+``python -m yucca.characterise deck benches/tc.sp --models ngspice``, with
+the process section, the resistor and capacitor corner files, the supply,
+VCCD, temperature and seed of signoff's own header for that corner. On that
+set both kinds of gmin stepping can fail, and the source stepping after
+them has landed on a state with VREF near 1.6 V (fs, 27 C), which the
+second solution at gmin = 1e-15 brought back to the conducting state.
+
+The figures of both rows at the five corners are listed below, from the tc and tc_resistor_tc runs of ``make tc_study`` (the benches as they are).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tc_ppm, combined set (ppm/C)
+     - tc_ppm_resistor_tc, libs.tech/ngspice (ppm/C)
+     - Second solutions (combined, ngspice)
+     - Limit
+   * - tt
+     - 33.29
+     - 18.96
+     - 0, 0
+     - at most 60
+   * - ss
+     - 34.72
+     - 29.52
+     - 0, 0
+     - at most 60
+   * - ff
+     - 31.61
+     - 17.93
+     - 0, 0
+     - at most 60
+   * - sf
+     - 31.63
+     - 18.95
+     - 0, 0
+     - at most 60
+   * - fs
+     - 34.05
+     - 18.97
+     - 0, 1
+     - at most 60
+
+At tt, with the body's coefficient applied, VREF peaks at 47.6 C and lies
+1.91 mV lower at -40 C and 1.28 mV lower at 125 C. On the combined set it
+peaks at 12.5 C and lies 0.88 mV lower at -40 C and 3.35 mV lower at 125 C.
+R2 / R3 = 9.6 was chosen as the best ratio with the coefficient applied,
+where the combined set's best is 9.8 (design/sizing.toml), so both rows
+hold with margin. The ss corner, with its high passives, reads highest on
+libs.tech/ngspice.
+
+A second simulation at the design review, with the kit's plain process
+sections on libs.tech/ngspice, read 18.95 ppm/C at tt, where the row reads
+18.96 ppm/C at the same process section, supply and passives. At ss and
+ff the locked corners also carry the high and low passives (Section 11), so
+the review's 31.34 and 20.10 ppm/C are not the same points.
+
+The grid and the tolerances were chosen with ``make tc_study`` (tree of
+commit e1d9ac5, 8 cores), which runs both benches as they are, with their
+tolerances divided by ten at every corner, and on a 5 C grid (34 points, no
+refinement) at tt and ss. The table below gives each figure's move from the
+bench's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model set
+     - Corner
+     - Bench (ppm/C)
+     - Tolerances divided by ten
+     - 5 C grid with refinement
+     - 5 C grid alone
+   * - combined
+     - tt
+     - 33.2915
+     - +0.0000
+     - +0.0007
+     - -0.0103
+   * - combined
+     - ss
+     - 34.7222
+     - -0.0000
+     - +0.0006
+     - +0.0022
+   * - combined
+     - ff
+     - 31.6088
+     - +0.0000
+     -
+     -
+   * - combined
+     - sf
+     - 31.6291
+     - -0.0000
+     -
+     -
+   * - combined
+     - fs
+     - 34.0486
+     - -0.0000
+     -
+     -
+   * - libs.tech/ngspice
+     - tt
+     - 18.9643
+     - +0.0000
+     - +0.0003
+     - -0.0122
+   * - libs.tech/ngspice
+     - ss
+     - 29.5168
+     - +0.0000
+     - +0.0001
+     - +0.0017
+   * - libs.tech/ngspice
+     - ff
+     - 17.9317
+     - +0.0004
+     -
+     -
+   * - libs.tech/ngspice
+     - sf
+     - 18.9491
+     - -0.0000
+     -
+     -
+   * - libs.tech/ngspice
+     - fs
+     - 18.9718
+     - -0.0000
+     -
+     -
+
+The 5 C grid alone is the box method over its 34 points, with VREF at
+27 C interpolated between them (``python -m yucca.characterise tc`` on the
+points that the run printed). A tightening by ten moves no figure by more
+than 0.0005 ppm/C, against the 0.2 ppm/C allowed, and the seven-point grid
+with its refined extreme lies within 0.013 ppm/C of the 5 C grid at tt and
+ss, against the 0.3 ppm/C allowed; without the refinement a coarse grid
+reads the peak between its points and falls short. The 0.01 ppm/C by
+which the 5 C grid alone reads low at tt is its own error of the same
+kind. Two runs of the tightened bench on libs.tech/ngspice, at ff and fs,
+were made again at commit c9d69c0 after the bench gained its solution at
+0.01 C beside a point: in the study's own run the fs point at 70 C stayed
+outside the conducting state after the second solution at gmin = 1e-15,
+and its figure was 1000. The table gives the runs made again, which needed
+two second solutions each.
+
+The bench takes nine or ten operating points a corner. Under signoff on one
+core, each run pinned to a core of its own with up to four other runs on
+the machine, a run took 10.6, 11.5, 13.0, 8.7 and 13.6 s at tt, ss, ff, sf
+and fs, and 8.4 s at tt with nothing else running. On libs.tech/
+ngspice every operating point falls back to true gmin stepping after
+dynamic gmin stepping fails, so a run there took 86.8, 58.0, 110.8, 68.8 and 153.9 s at the same
+corners, over the
+15 s a corner that the study's budget allows ("Yucca Bandgap Design
+Review", case H5).
+
+11 What each corner carries
+===========================
+
+Each locked corner adds more to the netlist than its process section. The
+files and parameters below are those of signoff's header for each corner,
+read from the run folders of the tc study; the combined set's parameter
+files (continuous/parameters_fet, _res and _cap) follow the same corner.
+For the g5v0d10v5 devices, sf is slow PMOS with fast NMOS and fs slow NMOS
+with fast PMOS, each skewed twice as far as ss and ff, and the PNP has only
+three process models, so sf and fs use its typical one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process section
+     - Resistor and capacitor files
+     - Parameter files
+     - VDDA (V)
+     - VCCD (V)
+   * - tt
+     - corners/tt.spice
+     - res_typical__cap_typical
+     - parameters_fet_tt, _res_nom, _cap_nom
+     - 3.3
+     - 1.8
+   * - ss
+     - corners/ss.spice
+     - res_high__cap_high
+     - parameters_fet_ss, _res_high, _cap_high
+     - 3.0
+     - 1.62
+   * - ff
+     - corners/ff.spice
+     - res_low__cap_low
+     - parameters_fet_ff, _res_low, _cap_low
+     - 3.6
+     - 1.98
+   * - sf
+     - corners/sf.spice
+     - res_typical__cap_typical
+     - parameters_fet_sf, _res_nom, _cap_nom
+     - 3.0
+     - 1.8
+   * - fs
+     - corners/fs.spice
+     - res_typical__cap_typical
+     - parameters_fet_fs, _res_nom, _cap_nom
+     - 3.6
+     - 1.62
+
+Rows with an ``at`` of their own replace the corner's VDDA or temperature
+(supply_current runs at 3.3 V, amp_bias_ratio at 3.0 and 3.6 V). Because ss
+and ff move the passives with the transistors, a figure there is not that
+of the kit's plain ss or ff section: the iq bench read 26.68 and 19.81 uA at
+the locked ff and ss corners against 22.81 and 22.67 uA on the plain
+sections ("Design Review of the Yucca Bandgap Plan", Section 9, H4). The
+corner crossings of Section 9 put the passives against the transistors.
+
+12 Not run
 ==========
 
 No layout exists, so every extracted item is open, and the sigma figures
 leave out the wiring and gradients across the die. The amp, iq and sens
 benches read device currents and sensitivities by their schematic names,
 which the extracted netlist renumbers. The resistor body's temperature
-coefficient is absent from these figures, because ngspice-45 drops it on
-the kit's combined model set ("Yucca Bandgap Design Review", Section 7,
-case T1). The mismatch figures hold only what the kit's combined models
+coefficient is absent from every figure but tc_ppm_resistor_tc, because
+the combined model set loses it under ngspice-45 (Section 10); the
+start-up, loop and mismatch benches were not run on libs.tech/ngspice. The
+mismatch figures hold only what the kit's combined models
 vary (Section 5.6). The Monte Carlo ran at the five locked corners only,
 not at the corner crossings, and the start-up's at ss and fs, -40 C only.
 The crossings ran on the benches of Section 9 only, not on psrr, line, mc

@@ -14,13 +14,15 @@ from yucca.characterise.kitdeck import DeckError
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests/fixtures"
 
-# the headers were written by signoff sim at tt and ss on this machine's kit
-WRITTEN_FOR = "/opt/pdk/sky130A"
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
 
 
 def header(corner):
-    return (FIXTURES / f"signoff_header_{corner}.spice").read_text().replace(WRITTEN_FOR, str(KIT))
+    """A header that signoff sim wrote at tt or ss, moved onto this kit's folder."""
+    text = (FIXTURES / f"signoff_header_{corner}.spice").read_text()
+    written_for = next(line.split()[1] for line in text.splitlines()
+                       if line.startswith(".include")).split("/libs.tech/")[0]
+    return text.replace(written_for, str(KIT))
 
 
 def includes(text):

@@ -24,7 +24,10 @@ four cells of the block have schematics, rendered from one sizing file
 (design/sizing.toml) through Jinja2 templates, and the tc, iq, psrr, line,
 amp, loop, mc, startup, startup_offset, vccd_loss, vccd_loss_disabled,
 vccd_absent_powerup and shifter benches hold them at the five corners
-(doc/schematic.rst).
+(doc/schematic.rst). The tc deck runs a second time, as the command bench
+tc_resistor_tc, on the kit's libs.tech/ngspice models: the combined set that
+signoff simulates loses the xhigh_po body's temperature coefficient under
+ngspice-45, and libs.tech/ngspice applies it.
 The mc bench runs 40 mismatch samples at each corner, and the sens bench
 gives the sensitivity of VREF to each matched group, from which
 `python -m yucca.characterise mismatch` predicts the spread. The block has
@@ -64,9 +67,11 @@ doc/schematic.rst, `make mc500`, which runs the mc bench with 500
 samples at tt and ss and writes the spread against its prediction into
 doc/schematic.rst, `make crossings`, which runs the corner crossings of
 signoff/crossings.toml on the iq, amp, loop, startup, shifter, vccd_loss
-and tc benches into build/crossings, and `make startup_mc`, which runs the
-startup bench with 40 mismatch samples at ss and fs, -40 C. None of these
-three is part of `make test`. .ci/run
+and tc benches into build/crossings, `make startup_mc`, which runs the
+startup bench with 40 mismatch samples at ss and fs, -40 C, and
+`make tc_study`, which runs both tc benches with their tolerances tightened
+by ten and on a 5 C grid into build/tc_study. None of these is part of
+`make test`. .ci/run
 installs the system packages it needs, runs `make test` and prints
 signoff/pending.
 
@@ -80,7 +85,7 @@ never committed, nor are GDS, waveforms or extraction output.
 | yucca/primitives | layout primitives that write Magic Tcl and SPICE |
 | yucca/build.py   | Magic batch build of the cells in design/primitives.toml |
 | yucca/render.py  | the block's netlists from design/sizing.toml and design/templates |
-| yucca/characterise | box-method TC of a sweep, loop gain, phase margin and Bode plot of the loop bench, the mismatch spread predicted from the sens bench, and the table of a run's figures with their margins |
+| yucca/characterise | box-method TC of a sweep, loop gain, phase margin and Bode plot of the loop bench, the mismatch spread predicted from the sens bench, the table of a run's figures with their margins, and bench decks run as command benches on either of the kit's model sets |
 | yucca/checks     | layout checks on GDS with klayout.db |
 | design           | the catalogue of primitive cells with the checks each must pass, the block's sizing file and netlist templates |
 | benches          | ngspice decks |
@@ -98,24 +103,31 @@ PASS.
 The block ends at SIGNOFF OPEN. Its schematic items of tc_ppm,
 supply_current, psrr_100hz, phase_margin, mc_sigma_m40c, mc_sigma_27c,
 mc_sigma_125c, startup_settle and the own rows mirror_saturation,
-amp_bias_ratio, mc_conducting, startup_offset, startup_current, vccd_loss,
-vccd_loss_disabled_idd, vccd_loss_disabled_vref, vccd_absent_powerup_idd
+amp_bias_ratio, tc_ppm_resistor_tc, mc_conducting, startup_offset,
+startup_current, vccd_loss, vccd_loss_disabled_idd, vccd_loss_disabled_vref, vccd_absent_powerup_idd
 and vccd_absent_powerup_vref pass at all five corners and every
 temperature of their rows, and the stretch row shifter_delay is met there.
 The fault pnp_array_1to1 is caught by spec:tc_ppm, the fault
 amp_pair_minimum by spec:mc_sigma_27c and the fault startup_gate_vss by
 spec:startup_settle. Every extracted item waits for the layout. One corner
 crossing, run outside CI, leaves the stretch row amplifier_gain at
-69.71 dB, which signoff/pending lists. The kit's xhigh_po body loses its temperature coefficient in
-ngspice-45 here, so the signed-off TC is that of flat resistor bodies, which
-signoff/pending states.
+69.71 dB, which signoff/pending lists. The kit's combined model set, which
+signoff simulates, loses the xhigh_po body's temperature coefficient under
+ngspice-45, so tc_ppm is that of nearly flat resistor bodies. The own row
+tc_ppm_resistor_tc holds the block to the same limit on libs.tech/ngspice,
+which applies the coefficient, and passes on the schematic at all five
+corners; the combined set's flat reading stays in signoff/pending as a
+miss of the kit. Its bench takes 58 to 154 s a corner on one core, over the
+15 s that the study's budget allows, which signoff/pending also lists.
 
 The primitives end at SIGNOFF OPEN. Every cell that holds a device (PNP and
 resistor arrays, MOS rows, pairs, mirrors and MIM arrays) passed DRC on the
 kit's KLayout and Magic decks, LVS, extraction, its bench rows at tt, ss and
-ff, and the layout checks of yucca/checks, and both faults of the layout
-checks were caught. The two lone guard rings and the four lone via stack and
-wire cells hold no device, which the sign-off command's LVS refuses, so they
+ff, and the layout checks of yucca/checks, and the faults of the layout
+checks were caught. The core resistor array is also catalogued at
+97:97:10:48 and 97:97:11:48 on three rows, where R1 and R2 take odd counts.
+The two lone guard rings and the four lone via stack and wire cells hold no
+device, which the sign-off command's LVS refuses, so they
 stay open under 'tool:' rows in signoff/pending. The ring check and DRC stand
 in for them, and the same ring, via and wire code passes LVS inside the cells
 that use it.
@@ -134,6 +146,7 @@ of them with taskset.
 | 2026-12-25 | psrr, line, amp and loop benches, amplifier resized, issue 8 | 482 s | 1163 s | primitives 46 s / 101 s, block 271 s / 856 s |
 | 2026-12-25 | mc bench at five corners, amplifier and core mirror sized for offset, issue 14 | 993 s | 2206 s | primitives 35 s / 78 s, block 492 s / 1626 s |
 | 2026-12-26 | start-up, enable, VCCD and shifter benches, issue 15 | 1187 s | 2923 s | primitives 38 s / 80 s, block 940 s / 2537 s |
+| 2026-12-26 | review repairs: dummy check along either axis, tc_ppm_resistor_tc, faster tc bench, resistor arrays of any counts, issue 16 | @CI8@ | @CI2@ | @CIRUNS@ |
 
 In the landing of issue 14, pytest took 446 s on 8 cores and 480 s on 2,
 most of it in the block's bench tests, which run one ngspice at a time. The
@@ -147,3 +160,76 @@ tight tolerances (318 s to 12 s), and the block's faults took 465 s of its
 940 s on 8 cores and 863 s of its 2537 s on 2. The 2-core run was made at
 commit b1476ee and the 8-core run at 872845c, which differs from it in
 documents and the comments of design/sizing.toml.
+
+In the landing of issue 16, pytest took @PYTEST8@ s on 8 cores and 213 s on 2,
+the primitives' sign-off 149 s on 2 cores, with two more core arrays and a
+second off-centroid fault, and the block's faults 873 s of its 2768 s. The
+2-core run was made at commit c9d69c0 and the 8-core run at @COMMIT8@, which
+differs from it in documents, pending rows, the test of the second model
+set's header and the two new stretch area rows, now held to the same
+8000 um2 as the first core array.
+
+### 6.1 Budget of the block's sign-off
+
+The block's sign-off runs each bench at every corner, every temperature and
+supply of its rows and every mismatch sample, and each fault runs its row
+once more on the patched copy. The table below gives the time of one run of
+each bench under ``signoff sim ... --schematic -j 1`` on one core with
+nothing else running (tt, at the temperature given, at commit c9d69c0; the
+tc rows give each corner, each run on a core of its own), and the count of
+runs in the landing of issue 16, read from the run folders of its 2-core
+sign-off.
+
+| Bench | One run (s) | Runs in a landing | Of which faults | One core (s) |
+|-------|-------------|-------------------|-----------------|--------------|
+| mc, one sample at three temperatures | 6.2 | 400 | 200 (amp_pair_minimum) | 2480 |
+| startup_offset, 125 C, +10 mV | 54.2 | 20 | | 1084 |
+| vccd_absent_powerup, 125 C | 86.4 | 10 | | 864 |
+| tc_resistor_tc, five corners | 58 to 154 | 5 | | 478 |
+| startup, 27 C | 13.3 | 30 | 15 (startup_gate_vss) | 399 |
+| amp, 3.0 V, -40 C | 6.5 | 35 | | 228 |
+| shifter, 27 C | 8.6 | 15 | | 129 |
+| line | 24.5 | 5 | | 123 |
+| tc, five corners | 8.7 to 13.6 | 10 | 5 (pnp_array_1to1) | 115 |
+| loop, 27 C | 5.4 | 15 | | 81 |
+| psrr, 27 C | 5.0 | 15 | | 75 |
+| vccd_loss, 125 C | 7.3 | 10 | | 73 |
+| iq, 27 C | 3.3 | 20 | | 66 |
+| vccd_loss_disabled, 125 C | 3.7 | 5 | | 19 |
+
+The sum is about 6200 s of one core, or 3100 s on two, against the 2768 s
+that the block's sign-off took on two cores, because the times of the table
+are those of tt and the temperature given, and several benches run faster
+at other points. The plan allows about 35 minutes (2100 s) for the block's
+sign-off on 2 cores, and it takes 46 minutes now. The 200 samples of the
+fault amp_pair_minimum alone take about 10 minutes of the 2-core run.
+
+The projection below adds the steps of the next issues to the measured
+2-core time of this landing. The study's CI step is estimated from eight
+trials of the iq bench (3.3 s each, with Optuna's start and the worker
+processes) and the PostgreSQL install and server (about 90 s), the ports
+step from the orientation test of this landing (about 20 s) and one iq run
+a corner for the net-based route against the old one, and each layout step
+from the primitives' sign-off (149 s for 20 cells on 2 cores), scaled by the
+cell's area. The largest term, and the least certain, is the block's
+benches on extracted netlists with parasitics: a slowdown of 1.3 on the
+block's 1894 s of rows and 873 s of faults is assumed, which no run has
+measured yet.
+
+| Step | Adds on 2 cores (s) |
+|------|---------------------|
+| measured, landing of issue 16 | 3159 |
+| study machinery in CI, issue 17 | about 150 |
+| ports and net-based benches, issue 18 | about 60 |
+| core layout: DRC, LVS, extraction, issue 19 | about 200 |
+| amplifier and shifter layouts, issue 20 | about 150 |
+| block benches on extracted netlists (1.3 x) | about 830 |
+| projected | about 4550 (76 min) |
+
+The projection lies over the 60 minutes of CI by about a quarter, so the
+layout issues cannot land as planned without a cut in the block's runs. The
+largest are the fault amp_pair_minimum, which runs the whole 40-sample row
+at five corners, startup_offset (20 runs near a minute each) and
+vccd_absent_powerup (a 1 ms transient at ten points). None is cut in this
+issue.
+
