@@ -58,7 +58,7 @@ def test_header_keeps_supply_temperature_and_seed():
      "no counterpart"),
     (lambda text: "\n".join(line for line in text.splitlines() if "rescap" not in line), "0 resistor"),
     (lambda text: text.replace("corners/ss.spice", "corners/xx.spice"), "no counterpart"),
-    (lambda text: text.replace(str(KIT), "/opt/pdk/nokit"), "is not in"),
+    (lambda text: text.replace(str(KIT), str(KIT.parent / "nokit")), "is not in"),
     (lambda text: text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), "mismatch is on"),
 ])
 def test_garbled_header_fails(edit, message):

@@ -5,7 +5,7 @@
 # The stand-in yucca_bandgap sets VREF and the drop across R3 as functions
 # of the temperature (ngspice's temper), with every net that the bench
 # probes or sets a node on, so the bench's control section runs unchanged
-# and its figure can be held against the box method done by hand.
+# and its figure can be held against the box method applied to the curve.
 
 # half of VT ln 8, the conducting floor of the drop across R3
 FLOOR = "0.5 * 8.617333e-5 * (temper + 273.15) * ln(8)"
