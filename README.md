@@ -146,7 +146,7 @@ of them with taskset.
 | 2026-12-25 | psrr, line, amp and loop benches, amplifier resized, issue 8 | 482 s | 1163 s | primitives 46 s / 101 s, block 271 s / 856 s |
 | 2026-12-25 | mc bench at five corners, amplifier and core mirror sized for offset, issue 14 | 993 s | 2206 s | primitives 35 s / 78 s, block 492 s / 1626 s |
 | 2026-12-26 | start-up, enable, VCCD and shifter benches, issue 15 | 1187 s | 2923 s | primitives 38 s / 80 s, block 940 s / 2537 s |
-| 2026-12-26 | review repairs: dummy check along either axis, tc_ppm_resistor_tc, faster tc bench, resistor arrays of any counts, issue 16 | @CI8@ | @CI2@ | @CIRUNS@ |
+| 2026-12-26 | review repairs: dummy check along either axis, tc_ppm_resistor_tc, faster tc bench, resistor arrays of any counts, issue 16 | 1326 s | 3159 s | primitives 49 s / 149 s, block 1072 s / 2768 s |
 
 In the landing of issue 14, pytest took 446 s on 8 cores and 480 s on 2,
 most of it in the block's bench tests, which run one ngspice at a time. The
@@ -161,11 +161,12 @@ tight tolerances (318 s to 12 s), and the block's faults took 465 s of its
 commit b1476ee and the 8-core run at 872845c, which differs from it in
 documents and the comments of design/sizing.toml.
 
-In the landing of issue 16, pytest took @PYTEST8@ s on 8 cores and 213 s on 2,
+In the landing of issue 16, pytest took 181 s on 8 cores and 213 s on 2,
 the primitives' sign-off 149 s on 2 cores, with two more core arrays and a
-second off-centroid fault, and the block's faults 873 s of its 2768 s. The
-2-core run was made at commit c9d69c0 and the 8-core run at @COMMIT8@, which
-differs from it in documents, pending rows, the test of the second model
+second off-centroid fault, and the block's faults 512 s of its 1072 s on 8
+cores and 873 s of its 2768 s on 2. The
+2-core run was made at commit c9d69c0 and the 8-core run at 99e6535, which
+differs from it in documents, pending rows, the tests of the second model
 set's header and the two new stretch area rows, now held to the same
 8000 um2 as the first core array.
 
