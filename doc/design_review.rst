@@ -469,9 +469,9 @@ built. Each is fixed or held open as stated.
        ngspice solves every temperature of the tc bench from the start with
        gmin stepping, which ignores the node set, so the bench holds every
        point to the conducting state. A point outside it is solved once
-       more with gmin at 1e-15, and the bench prints 1000 when any point's
-       VREF still leaves 0.48 to 0.72 V or the drop across R3 falls below
-       half of VT ln 8 (case H2). The iq bench prints a failing current and
+       more with gmin at 1e-15, then at 0.01 C beside its temperature, and
+       the bench prints 1000 when any point's VREF still leaves 0.48 to
+       0.72 V or the drop across R3 falls below half of VT ln 8 (case H2). The iq bench prints a failing current and
        margin on the same checks.
      - The AC run at all five corners, and the fault pnp_array_1to1,
        whose 1:1 array leaves no drop across R3 and fails spec:tc_ppm.
@@ -911,7 +911,7 @@ the issue that will run it.
        margin, held against the old route at every corner of one
        temperature.
      - Issue 18, before the core's layout. Not run yet; the pending rows
-       of amp_bias_ratio and startup_current name it.
+       of amp_bias_ratio and startup_current name the missing route.
    * - V3
      - startup_gate_vss patches only the core's template and
        amp_pair_minimum only the sizing, so with the drawn cells

@@ -3184,10 +3184,11 @@ the grid lies inside it, the vertex of the parabola through that point and
 its two neighbours is solved as well, so that a peak between grid points is
 read at its top. The box-method figure is the spread of all points over
 VREF at 27 C times 165 C. Every point must be the conducting state (VREF
-within 0.48 to 0.72 V, at least half of VT ln 8 across R3); a point outside
-it is solved once more with gmin at 1e-15, and one still outside gives a
-figure of 1000. The bench prints how many points needed the second
-solution.
+within 0.48 to 0.72 V, at least half of VT ln 8 across R3). A point
+outside it is solved once more with gmin at 1e-15, and if still outside, at
+0.01 C above its temperature, where VREF moves by less than 1 uV; a point
+outside after both gives a figure of 1000. The bench prints how many second
+solutions it needed.
 
 The kit's two model sets differ in one respect that matters here. The
 combined set, which signoff simulates, carries the xhigh_po body's tc1 and
@@ -3199,11 +3200,16 @@ same deck on the same netlist on that set, through the command bench
 ``python -m yucca.characterise deck benches/tc.sp --models ngspice``, with
 the process section, the resistor and capacitor corner files, the supply,
 VCCD, temperature and seed of signoff's own header for that corner. On that
-set both kinds of gmin stepping can fail, and the source stepping after
-them has landed on a state with VREF near 1.6 V (fs, 27 C), which the
-second solution at gmin = 1e-15 brought back to the conducting state.
+set both kinds of gmin stepping and then source stepping can fail, and
+ngspice then takes the end of a short transient from zero, with VREF near
+1.4 to 1.8 V, as the operating point. In the runs below this happened at
+fs and 27 C, where the solution at gmin = 1e-15 reached the conducting
+state, and with the tolerances tightened at fs and 70 C, where only the
+solution at 70.01 C did.
 
-The figures of both rows at the five corners are listed below, from the tc and tc_resistor_tc runs of ``make tc_study`` (the benches as they are).
+The figures of both rows at the five corners are listed below, from the
+tc and tc_resistor_tc runs of ``make tc_study`` (the benches as they are).
+The repair run read the same figures to the digits given.
 
 .. list-table::
    :header-rows: 1
