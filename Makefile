@@ -134,28 +134,29 @@ startup_mc: netlists
 	        --out $(STARTUP_MC_RUN)/$$corner -j $(JOBS) || exit 1; \
 	done
 
-# The tc benches against a 5 C grid (tt and ss) and with their tolerances
-# tightened by ten (every corner), on both model sets, beside the benches
-# themselves; build/tc_study/summary.txt holds every figure printed
+# Both tc benches beside every point of their grid solved alone from
+# nothing, and with their tolerances tightened by ten, at every corner on
+# both model sets; build/tc_study/summary.txt holds every figure printed
+# and the sweep against the point-by-point solve at each corner
 TC_RUN := build/tc_study
 
 tc_study: netlists
 	rm -rf $(TC_RUN)
 	mkdir -p $(TC_RUN)
-	for bench in tc tc_tight tc_resistor_tc tc_resistor_tc_tight; do \
+	for bench in tc tc_tight tc_points tc_resistor_tc tc_resistor_tc_tight tc_resistor_tc_points; do \
 	    signoff sim signoff/tc_study.toml $$bench --schematic --out $(TC_RUN)/$$bench -j $(JOBS) \
 	        | tee -a $(TC_RUN)/summary.txt || exit 1; \
 	done
-	pids=""; \
-	for bench in tc_grid5 tc_resistor_tc_grid5; do \
-	    for corner in tt ss; do \
-	        signoff sim signoff/tc_study.toml $$bench --corner $$corner --schematic \
-	            --out $(TC_RUN)/$$bench/$$corner -j 1 > $(TC_RUN)/$$bench.$$corner.txt 2>&1 & \
-	        pids="$$pids $$!"; \
+	status=0; \
+	for corner in tt ss ff sf fs; do \
+	    for bench in tc tc_resistor_tc; do \
+	        echo "== $$bench against $${bench}_points at $$corner" | tee -a $(TC_RUN)/summary.txt; \
+	        $(PYTHON) -m yucca.characterise tcpoints $(TC_RUN)/$$bench/spec/$$bench/$$corner/tc_points.txt \
+	            $(TC_RUN)/$${bench}_points/spec/$${bench}_points/$$corner/tc_points.txt \
+	            2>&1 | tee -a $(TC_RUN)/summary.txt; \
+	        test $${PIPESTATUS[0]} -eq 0 || status=1; \
 	    done; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	cat $(TC_RUN)/tc_grid5.*.txt $(TC_RUN)/tc_resistor_tc_grid5.*.txt | tee -a $(TC_RUN)/summary.txt; \
 	exit $$status
 
 clean:

@@ -2,7 +2,10 @@
 * ----------------------------------------------------------------------------
 
 * Enabled block, IBIAS sourcing into 1.0 V. Every point of the sweep must be
-* enabled and conducting, or the figure fails.
+* enabled and conducting, or the figure fails. Under ngbehavior=hsa ngspice
+* solves every point of a sweep from nothing; a one-line circuit read with
+* ngbehavior unset, and setcirc back to the bench, lets each point start
+* from the one before, as in the tc bench.
 
 VDDA vdda 0 {vdd}
 VCCD vccd 0 {vccd}
@@ -20,6 +23,10 @@ BTEMP celsius 0 v = temper
 .option reltol=1e-6 vntol=1e-9
 
 .control
+unset ngbehavior
+circbyline * compatibility flags of the sweep
+circbyline .end
+setcirc 2
 dc VDDA 3.0 3.6 0.05
 let vref = v(vref)
 let drop = v(xdut.vy) - v(xdut.xcore.vq2)

@@ -2,15 +2,15 @@
 * ----------------------------------------------------------------------------
 
 * VDDA ramps from 0 V to {vdd} in 10 us with VCCD present and EN asserted,
-* IBIAS sourcing into its load, and the transient runs to 200 us. settle_us is
+* IBIAS sourcing into its load, and the transient runs to 100 us. settle_us is
 * the time from the end of the ramp until VREF stays within 1 % of the
-* enabled operating point of the same corner and temperature. That point is
-* solved first, at the DC value of VDDA, from the node set of the conducting
-* state. The bench prints 200 unless its VREF lies within 20 % of 0.6 V with
-* at least half of VT ln 8 across R3, and 200 when VREF at 200 us is more
-* than 1 % from it, so a block that never leaves the zero-current state or
-* the diodes-off band cannot pass. A transient that stops short of 200 us
-* quits with status 3, which voids the run.
+* enabled operating point of the same corner and temperature, held to the
+* end of the run. That point is solved first, at the DC value of VDDA, from
+* the node set of the conducting state. The bench prints 100 unless its VREF
+* lies within 20 % of 0.6 V with at least half of VT ln 8 across R3, and 100
+* when VREF at 100 us is more than 1 % from it, so a block that never leaves
+* the zero-current state or the diodes-off band cannot pass. A transient
+* that stops short of 100 us quits with status 3, which voids the run.
 
 VDDA vdda 0 dc {vdd} pwl(0 0 10u {vdd})
 VCCD vccd 0 {vccd}
@@ -27,6 +27,11 @@ BTEMP celsius 0 v = temper
 
 .nodeset v(xdut.gate)={vdd-1.4} v(xdut.vx)=0.7 v(xdut.vy)=0.7 v(xdut.xcore.vq2)=0.65
 + v(vref)=0.6 v(xdut.xcore.vcasc)=0.8 v(xdut.xcore.sa)=0.05 v(xdut.en_hv)={vdd} v(xdut.enb_hv)=0
+
+* 1 fF from every node to ground. Without it the steps shrink to about 1 ns
+* while VDDA is under about 0.3 V at 125 C, and that first microsecond of
+* the ramp took four fifths of the run.
+.option cshunt = 1e-15
 
 .control
 option rshunt = 1e14
@@ -67,6 +72,11 @@ repeat 2
 end
 option gmin = 1e-12
 
+* The transient at reltol 1e-4. At the default 1e-3 the settling time moved
+* by up to 0.7 us with the first step alone, and read 3.5 us short at fs,
+* 125 C and -10 mV of offset.
+option reltol = 1e-4
+
 * The ramp, at steps of 0.25 us at most. A step can land the kit's
 * xhigh_po bodies on a solution far outside the rails (internal nodes of a
 * resistor chain at gigavolts, "Yucca Bandgap Design Review", case T4),
@@ -78,10 +88,10 @@ option gmin = 1e-12
 let attempt = 0
 repeat 2
   let step = step_set[attempt]
-  tran $&step 200u 0 $&step
+  tran $&step 100u 0 $&step
   let points = length(time)
   let t_end = time[points - 1]
-  if t_end < 199.999e-6
+  if t_end < 99.999e-6
     echo "startup: transient stopped at $&t_end s"
     quit 3
   end
@@ -108,7 +118,7 @@ repeat 2
   end
   let result[1] = v(vref)[points - 1]
   if outside[points - 1] > 0
-    let result[0] = 200
+    let result[0] = 100
   end
   let attempt = attempt + 1
   let result[2] = attempt
@@ -121,15 +131,15 @@ repeat 2
 end
 let settle_us = result[0]
 if ref[2] = 0
-  let settle_us = 200
+  let settle_us = 100
 end
-let vref_200us = result[1]
+let vref_100us = result[1]
 let transients = result[2]
 let vref_ref_v = ref[0]
 let r3_drop_mv = ref[1] * 1000
 print settle_us
 print vref_ref_v
-print vref_200us
+print vref_100us
 print r3_drop_mv
 print transients
 .endc

@@ -8,10 +8,10 @@
 * from 0 V to {vdd} in 10 us with VCCD present and EN asserted, settle_us
 * is judged against the enabled operating point of this same circuit,
 * solved from the node set of the conducting state, and the bench prints
-* 200 unless its VREF lies within 20 % of 0.6 V with at least half of
-* VT ln 8 across R3, or when VREF at 200 us is more than 1 % from it. A
-* transient that stops short of 200 us quits with status 3, which voids
-* the run.
+* 100 unless its VREF lies within 20 % of 0.6 V with at least half of
+* VT ln 8 across R3, or when VREF at 100 us is more than 1 % from it. The
+* transient runs to 100 us, and one that stops short of it quits with
+* status 3, which voids the run.
 
 VDDA vdda 0 dc {vdd} pwl(0 0 10u {vdd})
 VCCD vccd 0 {vccd}
@@ -31,6 +31,11 @@ BTEMP celsius 0 v = temper
 
 .nodeset v(gate)={vdd-1.4} v(vx)=0.7 v(vy)=0.7 v(xcore.vq2)=0.65
 + v(vref)=0.6 v(xcore.vcasc)=0.8 v(xcore.sa)=0.05 v(en_hv)={vdd} v(enb_hv)=0
+
+* 1 fF from every node to ground. Without it the steps shrink to about 1 ns
+* while VDDA is under about 0.3 V at 125 C, and that first microsecond of
+* the ramp took four fifths of the run.
+.option cshunt = 1e-15
 
 .control
 option rshunt = 1e14
@@ -71,6 +76,11 @@ repeat 2
 end
 option gmin = 1e-12
 
+* The transient at reltol 1e-4. At the default 1e-3 the settling time moved
+* by up to 0.7 us with the first step alone, and read 3.5 us short at fs,
+* 125 C and -10 mV of offset.
+option reltol = 1e-4
+
 * The ramp, at steps of 0.25 us at most. A step can land the kit's
 * xhigh_po bodies on a solution far outside the rails (internal nodes of a
 * resistor chain at gigavolts, "Yucca Bandgap Design Review", case T4),
@@ -82,10 +92,10 @@ option gmin = 1e-12
 let attempt = 0
 repeat 2
   let step = step_set[attempt]
-  tran $&step 200u 0 $&step
+  tran $&step 100u 0 $&step
   let points = length(time)
   let t_end = time[points - 1]
-  if t_end < 199.999e-6
+  if t_end < 99.999e-6
     echo "startup_offset: transient stopped at $&t_end s"
     quit 3
   end
@@ -112,7 +122,7 @@ repeat 2
   end
   let result[1] = v(vref)[points - 1]
   if outside[points - 1] > 0
-    let result[0] = 200
+    let result[0] = 100
   end
   let attempt = attempt + 1
   let result[2] = attempt
@@ -125,15 +135,15 @@ repeat 2
 end
 let settle_us = result[0]
 if ref[2] = 0
-  let settle_us = 200
+  let settle_us = 100
 end
-let vref_200us = result[1]
+let vref_100us = result[1]
 let transients = result[2]
 let vref_ref_v = ref[0]
 let r3_drop_mv = ref[1] * 1000
 print settle_us
 print vref_ref_v
-print vref_200us
+print vref_100us
 print r3_drop_mv
 print transients
 .endc

@@ -6,11 +6,11 @@
 * to 11 us (finding R5). The VCCD-present detector must reset the level
 * shifter and disable the block. off_us is the time from the start of the
 * ramp until the VDDA current lies under 1 uA and VREF under 50 mV for the
-* rest of the 100 us transient. The bench prints 100 when the block is not
-* in the enabled, conducting state just before the ramp (VREF within 20 %
-* of 0.6 V and at least half of VT ln 8 across R3), or when either level is
-* still exceeded at 100 us. A transient that stops short of 100 us quits
-* with status 3, which voids the run.
+* rest of the 50 us transient. The bench prints 50 when the block is not in
+* the enabled, conducting state just before the ramp (VREF within 20 % of
+* 0.6 V and at least half of VT ln 8 across R3), or when either level is
+* still exceeded at 50 us. A transient that stops short of 50 us quits with
+* status 3, which voids the run.
 
 VDDA vdda 0 {vdd}
 VCCD vccd 0 dc {vccd} pwl(0 {vccd} 10u {vccd} 11u 0)
@@ -26,10 +26,10 @@ BTEMP celsius 0 v = temper
 
 .control
 option rshunt = 1e14
-tran 0.1u 100u 0 0.5u
+tran 0.1u 50u 0 0.5u
 let points = length(time)
 let t_end = time[points - 1]
-if t_end < 99.999e-6
+if t_end < 49.999e-6
   echo "vccd_loss: transient stopped at $&t_end s"
   quit 3
 end
@@ -62,11 +62,11 @@ let idd_end_ua = idd[points - 1] * 1e6
 let vref_end_mv = v(vref)[points - 1] * 1000
 let en_hv_end_v = v(xdut.en_hv)[points - 1]
 if on[points - 1] > 0
-  let off_us = 100
+  let off_us = 50
 end
 if conducting = 0
   echo "vccd_loss: not enabled and conducting before the ramp, VREF $&vref_before V"
-  let off_us = 100
+  let off_us = 50
 end
 let vref_before_v = vref_before
 print off_us

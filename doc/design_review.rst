@@ -48,6 +48,10 @@ The run named "the repair run" is ``make test`` by .ci/run on a clean clone
 of main at commit c9d69c0, pinned to two cores, after the review
 repairs of Section 11; it replaces the start-up run as the source of those
 Sections' figures where the two differ.
+The run named "the continuation run" is ``make test`` by .ci/run on a
+clean clone of main at commit CONT_COMMIT, pinned to two cores with nothing
+else running on the machine, after the benches were moved to continuation
+and shortened (Section 13).
 
 2 Findings
 ==========
@@ -932,3 +936,104 @@ the issue that will run it.
      - initdb and the server run through ``runuser -u postgres`` in a
        folder owned by that user, found with ``pg_config --bindir``.
      - Issue 17, the CI study on PostgreSQL. Not run yet.
+
+13 Review after the Monte Carlo, start-up and repair landings
+==============================================================
+
+The findings below are those of the review after the Monte Carlo, start-up
+and repair landings ("Design Review of the Yucca Bandgap Plan", Sections 12
+and 13) that concern the cost of the benches. P1 and W1 belong to the
+start-up repair, P4 and P5 to the study, and W3 to the study's area
+objective, and none of them is run here. Figures after each fix come from
+the continuation run unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - P2
+     - The block's sign-off took 2768 s pinned to two cores in the repair
+       run against the 2100 s planned, and the projection for the drawn
+       block was 76 minutes of CI.
+     - The tc, mc and line benches solve one point in full and reach the
+       others by continuation (P3), and the transient benches end once
+       their figures are decided (W2). No row, corner, temperature, sample
+       or fault was cut, and no limit changed.
+     - The continuation run: the block's sign-off took BLOCK_2CORE s and
+       .ci/run CI_2CORE s pinned to two cores, and CI_8CORE s on eight
+       cores. The README's CI table gives each bench's time a run and its
+       count of runs in that run.
+   * - P3
+     - Under signoff's ngbehavior=hsa ngspice solved every point of a DC
+       temperature sweep from nothing by gmin stepping. On libs.tech/
+       ngspice a point cost 2255 to 2450 Newton iterations, and
+       tc_resistor_tc took 58 to 154 s a corner (case H5).
+     - The benches read a one-line circuit with ngbehavior unset and
+       return with setcirc, so that each point of a sweep starts from the
+       one before while the kit stays read under hsa. The tc bench runs at
+       reltol = 1e-7, vntol = 1e-9 and abstol = 1e-13 on a 5 C grid. On
+       libs.tech/ngspice each sweep starts from a node set that the
+       combined set solves at its first point, and the sweep down runs on
+       a copy of the circuit seeded at 125 C.
+     - In the continuation run tc took TC_RANGE s and tc_resistor_tc
+       TCR_RANGE s a corner; the pending row yucca:time:tc_resistor_tc is
+       gone. ``make tc_study`` (TCSTUDY_RUN): every grid point within
+       0.03 uV of the point-by-point solve on the combined set at all five
+       corners and within 0.32 uV on libs.tech/ngspice at tt, ss and sf,
+       every TC within 0.0002 ppm/C of it; the point-by-point solve on
+       libs.tech/ngspice at ff and fs POINTS_FF_FS. The earlier bench lies
+       within 0.0011 ppm/C of the new one at every corner on both sets.
+       tests/test_bandgap_benches.py reads the log of tc at tt on the
+       combined set and fails if the sweep up solves a point after its
+       first from nothing, and holds that run against the point-by-point
+       solve within 1 uV and 0.01 ppm/C; tests/test_sweeps.py counts the
+       solves of cut, garbled and hand-made logs. The mc bench reads every
+       sigma figure within 0.0004 % of VREF of the earlier bench at all
+       five corners ("Yucca Bandgap Schematic", Section 5).
+   * - W2
+     - The transient benches were 2568 of the 6214 s of one core in the
+       README's table, and continuation does nothing for them; a startup
+       run took 103 to 137 s at tt, 125 C.
+     - 80 to 85 % of a start-up run at 125 C went into the first
+       microsecond of the VDDA ramp, where the steps shrank to picoseconds
+       while VDDA was under about 0.3 V. The start-up and VCCD-absent
+       benches set 1 fF from every node to ground (cshunt), and the start-up
+       transients run at reltol = 1e-4, at which the landed deck's settle
+       at fs, 125 C and -10 mV moved from 24.85 to 28.40 us. startup and
+       startup_offset end at 100 us with the 1 % hold checked to the end,
+       vccd_loss at 50 us, vccd_loss_disabled at 50 us followed by an
+       operating point with VCCD at 0 V, vccd_absent_powerup's 10 us ramp
+       at 30 us followed by an operating point at full VDDA, and the
+       shifter 100 ns after its last edge, at steps of 20 ns at most.
+     - Against the landed benches at tt and at each bench's worst corner
+       (probes on one core): every settle and off time within 0.5 us but
+       startup_offset at fs, 125 C, -10 mV (28.48 against 24.85 us, where
+       the landed deck itself reads 28.40 us at reltol = 1e-4), every
+       current and VREF within 2 % but vccd_absent_powerup's current at
+       ff, 125 C (0.1570 against 0.1660 uA, where the landed deck reads
+       0.1547 uA at reltol = 1e-4) and its VREF at ss, -40 C (3.6 % high).
+       The fault startup_gate_vss still reads 100 at all fifteen points.
+       tests/test_transient_benches.py holds each new end time with a hold
+       or a turn-on broken just before it, and a transient stopped just
+       short of it voids the run.
+   * - W4
+     - With every point solved from nothing, the up-and-down test of case
+       R1 was moot; with continuation a sweep can follow a second branch or
+       a fold, and a fallback to a full solve in mid-sweep can restart it
+       on another branch.
+     - The first point of each sweep is solved and checked before the
+       sweep, every point of both sweeps is held to the conducting state,
+       the sweep down must agree with the sweep up within 1 uV at every
+       point, and the fallbacks of each sweep are counted and printed.
+     - The continuation run: the sweeps lie at most SPLIT_MAX uV apart at
+       every corner on both sets. tests/test_tc_bench.py fails a sweep
+       down 1.1 uV off in either direction and passes one 0.9 uV off, fails
+       one that leaves the window inside the range, and voids a run whose
+       first point lies outside at either end; the sweep down falling back
+       at its second and third points stays a strict xfail of
+       tests/test_bandgap_benches.py.
+

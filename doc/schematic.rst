@@ -2459,26 +2459,35 @@ design/sizing.toml, at tt.
 ---------
 
 The mc bench holds the whole block, enabled from VCCD with IBIAS sourcing
-into 1.0 V, and solves its operating point at -40, 27 and 125 C in one run,
-so the three VREF figures of a sample share one draw of the kit's mismatch.
+into 1.0 V, and reads VREF at -40, 27 and 125 C in one run, so the three
+VREF figures of a sample share one draw of the kit's mismatch.
 ``signoff`` runs it with 40 fixed seeds at each of the five corners, and the
 rows mc_sigma_m40c, mc_sigma_27c and mc_sigma_125c take sigma over mean of
 the 40 values.
 
-Each point is held to the enabled, conducting state of the tc bench: VREF
-within 20 % of 0.6 V and at least half of VT ln 8 across R3. Under the kit's
-ngbehavior=hsa every point is solved by gmin stepping from zero, which the
-node set does not steer, and in rare samples the steps blew up in the
+The run is one DC temperature sweep on the 5 C grid of the tc bench,
+continued from point to point as in Section 10, so only its first point is
+solved from nothing. VREF at -40 and 125 C are points of the grid, and VREF
+at 27 C comes from the parabola through 20, 25 and 30 C, which lay within
+0.1 uV of an operating point solved at 27 C. A 1 C grid lands on all three
+temperatures, but took more Newton iterations than the three operating
+points of the earlier bench, and the 5 C grid half as many.
+
+Every point of the sweep is held to the enabled, conducting state of the
+tc bench: VREF within 20 % of 0.6 V and at least half of VT ln 8 across
+R3. A point outside is solved again by an operating point at gmin = 1e-15;
+inside, the sweep goes on from the next point at that gmin, at most five
+times a sample, and still outside, the sample stops there with
+conducting = 0, because a sweep of a block that is off falls back to a
+transient operating point at every point and takes minutes at gmin =
+1e-15. A sample left outside keeps its VREF in the statistics, and the own
+row mc_conducting requires 1 in every sample. A block whose samples all sat
+in one wrong state could otherwise pass the sigma rows on a small spread.
+In rare samples gmin stepping from nothing blew up in the
 voltage-dependent xhigh_po bodies (case MC1 of "Yucca Bandgap Design
-Review"). The bench therefore sets a shunt of 1e14 ohm from every node to
-ground, which moved VREF by under 0.1 uV on the three samples tried (case
-MC1), and solves a
-point that lands outside the conducting state once more with gmin at 1e-15.
-A point still outside keeps its VREF in the statistics and prints
-conducting = 0, and the own row mc_conducting requires 1 in every sample. A
-block whose samples all sat in one wrong state could otherwise pass the
-sigma rows on a small spread. A sample that fails to simulate is voided by
-``signoff`` and fails its rows.
+Review"), so the bench sets a shunt of 1e14 ohm from every node to ground,
+which moved VREF by under 0.1 uV on the three samples tried (case MC1). A
+sample that fails to simulate is voided by ``signoff`` and fails its rows.
 
 5.2 Figures
 -----------
@@ -2486,7 +2495,10 @@ sigma rows on a small spread. A sample that fails to simulate is voided by
 The figures below are sigma over mean of the 40 samples of each corner in
 the MC run of Section 2. Every sample of every corner printed
 conducting = 1. One of the 600 points (ff, sample 25, 125 C) was solved a
-second time and landed in the conducting state.
+second time and landed in the conducting state. The bench by continuation
+reads every figure within MC_DIFF % of VREF of these at every corner
+(``signoff sim ... mc --samples 40`` at each corner on the tree of
+MC_COMMIT), and no point of its 200 samples needed a second solution.
 
 .. list-table::
    :header-rows: 1
@@ -2815,15 +2827,19 @@ prediction leaves out, makes up most of the difference, and the PNP gives
 -----------
 
 The startup bench ramps VDDA from 0 V in 10 us with VCCD present and EN
-asserted and runs the transient to 200 us. settle_us runs from the end of
+asserted and runs the transient to 100 us. settle_us runs from the end of
 the ramp until VREF stays within 1 % of the enabled operating point of the
-same corner and temperature, which the bench solves first from the node
-set of the conducting state (once more with gmin at 1e-15 when the first
-solution lies outside it). The bench prints 200 unless that point's VREF
-lies within 20 % of 0.6 V with at least half of VT ln 8 across R3, and 200
-when VREF at 200 us lies more than 1 % from it ("Yucca Bandgap Design
-Review", cases R1 and D2). The crossing of the 1 % band is interpolated
-between time points. The transient steps at 0.25 us at most; one that ends
+same corner and temperature to the end of the run, which the bench solves
+first from the node set of the conducting state (once more with gmin at
+1e-15 when the first solution lies outside it). The bench prints 100 unless
+that point's VREF lies within 20 % of 0.6 V with at least half of VT ln 8
+across R3, and 100 when VREF at 100 us lies more than 1 % from it ("Yucca
+Bandgap Design Review", cases R1 and D2). The crossing of the 1 % band is
+interpolated between time points. The transient runs at reltol = 1e-4,
+because at the default the settle moved by up to 0.7 us with the first
+step alone, with 1 fF from every node to ground, without which the steps
+shrank to picoseconds while VDDA was under about 0.3 V at 125 C (case W2
+of the review). It steps at 0.25 us at most; one that ends
 with VREF more than 1 % above its operating point is run once more at
 0.1 us (case S2 of the review), and the bench prints how many transients
 it ran. In the benches that ramp VDDA the IBIAS load is held at 1.0 V at
@@ -2952,19 +2968,23 @@ Three benches hold the VCCD-present detector of the level shifter
 vccd_loss runs an enabled block at its operating point until VCCD and EN
 ramp to 0 V from 10 to 11 us. off_us runs from the start of the ramp until
 the VDDA current stays under 1 uA and VREF under 50 mV to the end of the
-100 us transient; the bench prints 100 when the block is not enabled and
-conducting before the ramp or has not turned off by 100 us. The finding
+50 us transient; the bench prints 50 when the block is not enabled and
+conducting before the ramp or has not turned off by 50 us. The finding
 names ss at -40 C and ff at 125 C; the row vccd_loss runs both
 temperatures at every corner.
 
-vccd_loss_disabled holds a disabled block that loses VCCD at 10 us for
-1 ms at 125 C and prints the greatest VDDA current and VREF.
+vccd_loss_disabled runs a disabled block that loses VCCD at 10 us for
+50 us at 125 C, and then solves its operating point with VCCD at 0 V,
+which stands for the block held there, so that leakage that would lift
+EN_HV in time shows in its current, VREF and EN_HV. It prints the greatest
+VDDA current and VREF over both.
 
 vccd_absent_powerup holds VCCD and EN at 0 V while VDDA rises. A 100 us
 ramp gives the current at every level with about 0.15 uA of charging
-current; a 10 us ramp held to 1 ms gives the current from 1 us after its
-end, and its charging current during the ramp (1.2 to 1.9 uA, about 4 pF of
-the block) is printed apart and not judged. The current is read as its
+current; a 10 us ramp run to 30 us gives the current from 1 us after its
+end, and its charging current during the ramp (1.2 to 3.1 uA, about 4 pF of
+the block) is printed apart and not judged; the operating point at full
+VDDA then stands for the block held there. The current is read as its
 mean over each 1 us, because at 125 C and VDDA near 15 mV the solver rings
 by tens of uA for tens of ps on floating nodes (case S3 of the review).
 The rows run at -40 C, where the detector's pull-up is weakest, and at
@@ -3035,7 +3055,8 @@ ramp the block draws at most 0.041 uA (sf, 125 C). EN_HV rises to at most
 
 The shifter bench steps EN on the whole block, so that the shifter drives
 the gates it drives in use, rising at 100 ns and falling at 1.1 us, each in
-100 ps. It times both outputs on both edges, from EN at 50 % of VCCD to the
+100 ps, and ends 100 ns after the fall, at steps of 20 ns at most. It times
+both outputs on both edges, from EN at 50 % of VCCD to the
 output at 50 % of VDDA, and delay_ns is the worst of the four. The slower
 output of each edge is the one whose latch node a PMOS load pulls up.
 Figures of the start-up run, in ns, against the stretch limit of 5 ns:
@@ -3175,20 +3196,30 @@ with its figure.
 10 Temperature coefficient
 ==========================
 
-The tc bench solves VREF at 27 C and at seven temperatures from -40 to
-125 C, each an operating point of its own. Direct Newton iteration does not
-converge on the closed loop, not even from the solution at a neighbouring
-temperature, so every point is found by gmin stepping, at reltol = 1e-4,
-vntol = 1e-7 and abstol = 1e-13. Where the greatest or the least VREF of
-the grid lies inside it, the vertex of the parabola through that point and
-its two neighbours is solved as well, so that a peak between grid points is
-read at its top. The box-method figure is the spread of all points over
-VREF at 27 C times 165 C. Every point must be the conducting state (VREF
-within 0.48 to 0.72 V, at least half of VT ln 8 across R3). A point
-outside it is solved once more with gmin at 1e-15, and if still outside, at
-0.01 C above its temperature, where VREF moves by less than 1 uV; a point
-outside after both gives a figure of 1000. The bench prints how many second
-solutions it needed.
+The tc bench solves VREF on a 5 C grid from -40 to 125 C by two DC
+temperature sweeps, one up from -40 C and one down from 125 C, at reltol =
+1e-7, vntol = 1e-9 and abstol = 1e-13. Under signoff's ngbehavior=hsa
+ngspice solves every point of a sweep from nothing by gmin stepping, but it
+reads its compatibility flags again with every circuit, so the bench reads
+a one-line circuit with ngbehavior unset and returns to the bench with
+setcirc, after which each point starts from the one before ("Yucca Bandgap
+Design Review", case P3). The first point of each sweep is solved
+beforehand by an operating point and held to the conducting state (VREF
+within 0.48 to 0.72 V, at least half of VT ln 8 across R3), once more at
+gmin = 1e-15 if it lies outside, and the run quits with status 3, which
+voids it, if it still does. Every point of both sweeps is held to the same
+state: a point outside is solved again at gmin = 1e-15 and then at 0.01 C
+above its temperature, and a point outside after both gives a figure of
+1000. The sweep down must agree with the sweep up within 1 uV at every
+point, or the figure is 1000, because a second branch or a fold of the
+solution shows only there. VREF at 27 C comes from the parabola through 20,
+25 and 30 C, and an extreme inside the grid from the vertex of the
+parabola through it and its neighbours. The box-method figure is the spread
+over VREF at 27 C times 165 C. The bench prints the greatest difference of
+the two sweeps (sweep_split_uv), its second solutions, and, through the
+post script ``python -m yucca.characterise sweeps``, the points after the
+first of each sweep that ngspice solved from nothing again (fallbacks_up
+and fallbacks_down). It writes the grid of the sweep up to tc_points.txt.
 
 The kit's two model sets differ in one respect that matters here. The
 combined set, which signoff simulates, carries the xhigh_po body's tc1 and
@@ -3197,19 +3228,21 @@ expression of its own voltage, so its resistors are nearly flat over
 temperature. libs.tech/ngspice writes the same coefficients on the instance
 line, where they apply, as in silicon. The row tc_ppm_resistor_tc runs the
 same deck on the same netlist on that set, through the command bench
-``python -m yucca.characterise deck benches/tc.sp --models ngspice``, with
-the process section, the resistor and capacitor corner files, the supply,
-VCCD, temperature and seed of signoff's own header for that corner. On that
-set both kinds of gmin stepping and then source stepping can fail, and
-ngspice then takes the end of a short transient from zero, with VREF near
-1.4 to 1.8 V, as the operating point. In the runs below this happened at
-fs and 27 C, where the solution at gmin = 1e-15 reached the conducting
-state, and with the tolerances tightened at fs and 70 C, where only the
-solution at 70.01 C did.
+``python -m yucca.characterise deck benches/tc.sp --models ngspice --seed``,
+with the process section, the resistor and capacitor corner files, the
+supply, VCCD, temperature and seed of signoff's own header for that
+corner. A full solve on that set takes about 16 s and can fail, so the
+command first solves the circuit on the combined set at -40 and 125 C and
+gives each sweep a node set of that solution (the nodes that the combined
+set's xhigh_po units hold inside are ignored, with a warning each). The
+sweep up runs on the bench's circuit seeded at -40 C, and the sweep down
+on a copy seeded at 125 C, which the deck loads itself. Seeded, no point of
+either sweep is solved from nothing, so every full solve in a sweep counts
+as a fallback.
 
-The figures of both rows at the five corners are listed below, from the
-tc and tc_resistor_tc runs of ``make tc_study`` (the benches as they are).
-The repair run read the same figures to the digits given.
+The figures of both rows at the five corners are listed below, from the tc
+and tc_resistor_tc runs of ``make tc_study`` (TCSTUDY_RUN). The
+continuation run read the same figures to the digits given.
 
 .. list-table::
    :header-rows: 1
@@ -3217,33 +3250,47 @@ The repair run read the same figures to the digits given.
    * - Corner
      - tc_ppm, combined set (ppm/C)
      - tc_ppm_resistor_tc, libs.tech/ngspice (ppm/C)
-     - Second solutions (combined, ngspice)
+     - Sweeps apart, combined and ngspice (uV)
+     - Fallbacks up and down, combined
      - Limit
    * - tt
      - 33.29
      - 18.96
-     - 0, 0
+     - 0.028, 0.028
+     - 0, 2
      - at most 60
    * - ss
      - 34.72
      - 29.52
+     - 0.027, 0.025
      - 0, 0
      - at most 60
    * - ff
      - 31.61
      - 17.93
-     - 0, 0
+     - 0.028, 0.027
+     - 2, 2
      - at most 60
    * - sf
      - 31.63
      - 18.95
-     - 0, 0
+     - 0.027, 0.026
+     - 2, 2
      - at most 60
    * - fs
      - 34.05
      - 18.97
-     - 0, 1
+     - 0.028, 0.028
+     - 0, 2
      - at most 60
+
+No point of either set needed a second solution, and the seeded sweeps on
+libs.tech/ngspice fell back to a full solve at no point. On the combined
+set a sweep that starts at 15 C or above falls back to a full solve at its
+second and third points, whatever its step (down to 50 uC in a probe), so
+the sweep down counts two at four corners; at ff and sf the sweep up
+counts two as well, at its first steps. A fallback is a solve from
+nothing, as the whole bench was before, and costs about a second.
 
 At tt, with the body's coefficient applied, VREF peaks at 47.6 C and lies
 1.91 mV lower at -40 C and 1.28 mV lower at 125 C. On the combined set it
@@ -3259,11 +3306,17 @@ sections on libs.tech/ngspice, read 18.95 ppm/C at tt, where the row reads
 ff the locked corners also carry the high and low passives (Section 11), so
 the review's 31.34 and 20.10 ppm/C are not the same points.
 
-The grid and the tolerances were chosen with ``make tc_study`` (tree of
-commit e1d9ac5, 8 cores), which runs both benches as they are, with their
-tolerances divided by ten at every corner, and on a 5 C grid (34 points, no
-refinement) at tt and ss. The table below gives each figure's move from the
-bench's own.
+The bench is held against two other solves of the same circuit in
+``make tc_study``: every point of the grid solved alone from nothing, as
+the earlier bench solved its points (``--pointwise``), and the bench with
+its tolerances divided by ten (``--tighten 10``). The point-by-point solve
+retries a point outside the conducting state at gmin = 1e-15 and then at
+0.01 C above and below it, because on libs.tech/ngspice a full solve can
+fail or end on a transient from zero far outside it. The table below gives
+each figure's move from the bench's own, and the greatest difference of
+VREF at a grid point against the point-by-point solve. The earlier bench,
+on seven points with its extremes solved again, is set beside it from
+``signoff run signoff/bandgap.toml`` on a clean clone of commit fe32867.
 
 .. list-table::
    :header-rows: 1
@@ -3272,93 +3325,21 @@ bench's own.
      - Corner
      - Bench (ppm/C)
      - Tolerances divided by ten
-     - 5 C grid with refinement
-     - 5 C grid alone
-   * - combined
-     - tt
-     - 33.2915
-     - +0.0000
-     - +0.0007
-     - -0.0103
-   * - combined
-     - ss
-     - 34.7222
-     - -0.0000
-     - +0.0006
-     - +0.0022
-   * - combined
-     - ff
-     - 31.6088
-     - +0.0000
-     -
-     -
-   * - combined
-     - sf
-     - 31.6291
-     - -0.0000
-     -
-     -
-   * - combined
-     - fs
-     - 34.0486
-     - -0.0000
-     -
-     -
-   * - libs.tech/ngspice
-     - tt
-     - 18.9643
-     - +0.0000
-     - +0.0003
-     - -0.0122
-   * - libs.tech/ngspice
-     - ss
-     - 29.5168
-     - +0.0000
-     - +0.0001
-     - +0.0017
-   * - libs.tech/ngspice
-     - ff
-     - 17.9317
-     - +0.0004
-     -
-     -
-   * - libs.tech/ngspice
-     - sf
-     - 18.9491
-     - -0.0000
-     -
-     -
-   * - libs.tech/ngspice
-     - fs
-     - 18.9718
-     - -0.0000
-     -
-     -
+     - Point by point
+     - VREF against point by point (uV)
+     - Earlier bench
+POINTS_TABLE
 
-The 5 C grid alone is the box method over its 34 points, with VREF at
-27 C interpolated between them (``python -m yucca.characterise tc`` on the
-points that the run printed). A tightening by ten moves no figure by more
-than 0.0005 ppm/C, against the 0.2 ppm/C allowed, and the seven-point grid
-with its refined extreme lies within 0.013 ppm/C of the 5 C grid at tt and
-ss, against the 0.3 ppm/C allowed; without the refinement a coarse grid
-reads the peak between its points and falls short. The 0.01 ppm/C by
-which the 5 C grid alone reads low at tt is its own error of the same
-kind. Two runs of the tightened bench on libs.tech/ngspice, at ff and fs,
-were made again at commit c9d69c0 after the bench gained its solution at
-0.01 C beside a point: in the study's own run the fs point at 70 C stayed
-outside the conducting state after the second solution at gmin = 1e-15,
-and its figure was 1000. The table gives the runs made again, which needed
-two second solutions each.
+The point-by-point comparison also runs in CI at tt on the combined set
+(tests/test_bandgap_benches.py), with the limits of the study: VREF within
+1 uV at every grid point and the TC within 0.01 ppm/C. A tightening by ten
+moves no figure by more than 0.0002 ppm/C, and the earlier bench lies
+within 0.0011 ppm/C of the new one at every corner on both sets.
 
-The bench takes nine or ten operating points a corner. Under signoff on one
-core, each run pinned to a core of its own with up to four other runs on
-the machine, a run took 10.6, 11.5, 13.0, 8.7 and 13.6 s at tt, ss, ff, sf
-and fs, and 8.4 s at tt with nothing else running. On libs.tech/
-ngspice every operating point falls back to true gmin stepping after
-dynamic gmin stepping fails, so a run there took 86.8, 58.0, 110.8, 68.8 and 153.9 s at the same
-corners, over the
-15 s a corner that the study's budget allows ("Yucca Bandgap Design
-Review", case H5).
+Under signoff on one core with nothing else running (TIMING_RUN), a run of
+tc took TC_TIMES s at tt, ss, ff, sf and fs, and a run of tc_resistor_tc,
+seed run included, TCR_TIMES s ("Yucca Bandgap Design Review", cases H5 and
+P3). The earlier bench took 8.7 to 13.6 s and 58 to 154 s.
 
 11 What each corner carries
 ===========================

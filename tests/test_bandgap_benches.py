@@ -8,12 +8,14 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from yucca.characterise import box_tc
+from yucca.characterise import box_tc, read_sweep, sweeps
+from yucca.characterise.tc import grid_tc
 from yucca.characterise.mismatch import read_kit
 from yucca.render import render_all, write_netlists
 
@@ -29,11 +31,11 @@ def netlists(tmp_path_factory):
     return folder
 
 
-def simulate(bench, corner, netlists, out):
+def simulate(bench, corner, netlists, out, config=CONFIG):
     """One bench at one corner through the sign-off command; its run folder."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic",
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--schematic",
                "-D", f"netlists={netlists}", "--out", str(out), "-j", "1"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
@@ -47,17 +49,44 @@ def figure(run, name):
     return found[0]
 
 
-def test_box_method_matches_tc_bench(netlists, tmp_path):
-    # The module takes every point that the bench solved, the grid, 27 C and
-    # the refined peak, and finds the extremes and the reference on its own.
-    # The log gives VREF to six digits, and 1 uV of it is 0.01 ppm/C.
-    run = simulate("tc", "tt", netlists, tmp_path / "tc")
-    points = sorted((float(fields[1]), float(fields[2])) for fields in
-                    (line.split() for line in (run / "run.log").read_text().splitlines())
-                    if len(fields) == 3 and fields[0] == "point")
-    temperatures, values = zip(*points)
-    assert temperatures[0] == -40 and temperatures[-1] == 125 and len(values) in (8, 9, 10)
-    assert box_tc(temperatures, values) == pytest.approx(figure(run, "tc_ppm"), abs=0.02)
+@pytest.fixture(scope="module")
+def tc_tt(netlists, tmp_path_factory):
+    return simulate("tc", "tt", netlists, tmp_path_factory.mktemp("tc"))
+
+
+def test_box_method_matches_tc_bench(tc_tt):
+    # The module takes the grid that the bench wrote: the bench's own
+    # method to 1e-6 ppm/C, and plain linear interpolation at 27 C with
+    # the grid's extremes to 0.02 ppm/C.
+    temperatures, values = read_sweep(tc_tt / "tc_points.txt")
+    assert temperatures == [-40 + 5 * index for index in range(34)]
+    assert grid_tc(temperatures, values).tc_ppm == pytest.approx(figure(tc_tt, "tc_ppm"), abs=1e-6)
+    assert box_tc(temperatures, values) == pytest.approx(figure(tc_tt, "tc_ppm"), abs=0.02)
+
+
+def test_sweep_up_continues_from_the_point_before(tc_tt):
+    # Under signoff's ngbehavior=hsa every point would be solved from
+    # nothing; the sweep up must solve only its first point that way.
+    found = {sweep.start: sweep for sweep in sweeps.read((tc_tt / "run.log").read_text(), seeded=False)}
+    assert found[-40].first_solves == 1 and found[-40].solves == 1
+    assert figure(tc_tt, "fallbacks_up") == 0
+
+
+@pytest.mark.xfail(strict=True, reason="a sweep that starts at 15 C or above falls back to a full solve "
+                                       "at its second and third points, whatever the step")
+def test_sweep_down_continues_from_the_point_before(tc_tt):
+    assert figure(tc_tt, "fallbacks_down") == 0
+
+
+def test_sweep_matches_every_point_solved_alone(tc_tt, netlists, tmp_path):
+    # The point-by-point solve of the same grid at tt on the combined set:
+    # VREF within 1 uV at every point and the TC within 0.01 ppm/C.
+    alone = simulate("tc_points", "tt", netlists, tmp_path / "points", config="signoff/tc_study.toml")
+    command = [sys.executable, "-m", "yucca.characterise", "tcpoints", str(tc_tt / "tc_points.txt"),
+               str(alone / "tc_points.txt")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert float(re.search(r"vref_difference_uv = (\S+)", result.stdout).group(1)) < 1
 
 
 def test_forced_offset_sensitivity(netlists, tmp_path):
@@ -275,18 +304,19 @@ def nominal(config, bench, out, netlists=None):
 
 def test_mc_conducting_state_at_its_limits(netlists, tmp_path):
     # Each bound of the conducting state moved just past the figure of the
-    # nominal run, and just short of it: the three VREF points against the
-    # window, and the least drop across R3 against its floor of VT ln 8.
+    # nominal run, and just short of it: VREF against the window, whose
+    # extremes over the sweep lie at the three points within 0.1 mV, and
+    # the least drop across R3 against its floor of VT ln 8.
     run = nominal(CONFIG, "mc", tmp_path / "nominal", netlists)
     assert figure(run, "conducting") == 1 and figure(run, "resolved_points") == 0
     vrefs = [figure(run, name) for name in ("vref_m40c", "vref_27c", "vref_125c")]
     drops = [figure(run, f"r3_drop_{name}_mv") for name in ("m40c", "27c", "125c")]
     thermal = [8.617333e-5 * (celsius + 273.15) * math.log(8) * 1e3 for celsius in (-40, 27, 125)]
     least = min(drop / volts for drop, volts in zip(drops, thermal))
-    cases = [("if vref_set[index] < 0.48", f"if vref_set[index] < {min(vrefs) + 1e-4:.5f}", 0),
-             ("if vref_set[index] < 0.48", f"if vref_set[index] < {min(vrefs) - 1e-4:.5f}", 1),
-             ("if vref_set[index] > 0.72", f"if vref_set[index] > {max(vrefs) - 1e-4:.5f}", 0),
-             ("if vref_set[index] > 0.72", f"if vref_set[index] > {max(vrefs) + 1e-4:.5f}", 1),
+    cases = [("let bounds[0] = 0.48", f"let bounds[0] = {min(vrefs) + 1e-4:.5f}", 0),
+             ("let bounds[0] = 0.48", f"let bounds[0] = {min(vrefs) - 1e-4:.5f}", 1),
+             ("let bounds[1] = 0.72", f"let bounds[1] = {max(vrefs) - 1e-4:.5f}", 0),
+             ("let bounds[1] = 0.72", f"let bounds[1] = {max(vrefs) + 1e-4:.5f}", 1),
              ("let floor = 0.5 *", f"let floor = {least + 1e-3:.4f} *", 0),
              ("let floor = 0.5 *", f"let floor = {least - 1e-3:.4f} *", 1)]
     for number, (old, new, expected) in enumerate(cases):
@@ -301,6 +331,9 @@ def test_mc_conducting_state_at_its_limits(netlists, tmp_path):
 def test_mc_disabled_block_is_not_conducting(netlists, tmp_path):
     config = variant("mc", WHOLE_BLOCK_OFF, netlists, tmp_path / "variant")
     run = nominal(config, "mc", tmp_path / "out")
+    # every point lies outside; the first is solved again, still outside,
+    # and the sample stops there
     assert figure(run, "conducting") == 0
-    assert figure(run, "resolved_points") == 3
+    assert figure(run, "resolved_points") == 1
+    assert figure(run, "outside_points") == 34
     assert abs(figure(run, "vref_27c")) < 0.05

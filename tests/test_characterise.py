@@ -10,6 +10,7 @@ import pytest
 
 from tests.cases.sweep_cases import at_tc, bowed, write_sweep
 from yucca.characterise import SweepError, box_tc, read_sweep
+from yucca.characterise.tc import grid_tc
 from yucca.characterise.__main__ import main
 
 # ============================================================================
@@ -189,3 +190,54 @@ def test_cli_bad_input_exits_2(tmp_path, capsys, case):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert len(captured.err.strip().splitlines()) == 1
+
+
+# ============================================================================
+# The tc bench's grid figure
+# ============================================================================
+
+GRID5 = [-40 + 5 * index for index in range(34)]
+
+
+def test_grid_tc_of_a_parabola_by_hand():
+    # vertex 0.61 V at 22.5 C, -3e-7 V/C2: 27 C reads 0.61 - 3e-7 * 4.5^2,
+    # 125 C reads 0.61 - 3e-7 * 102.5^2, and the vertex lies between two
+    # grid points
+    values = [0.61 - 3e-7 * (celsius - 22.5) ** 2 for celsius in GRID5]
+    found = grid_tc(GRID5, values)
+    assert found.high == pytest.approx(0.61, abs=1e-12)
+    assert found.reference == pytest.approx(0.61 - 3e-7 * 4.5 ** 2, abs=1e-12)
+    assert found.low == pytest.approx(0.61 - 3e-7 * 102.5 ** 2, abs=1e-12)
+    assert found.tc_ppm == pytest.approx(3e-7 * 102.5 ** 2 / (found.reference * 165) * 1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_grid_tc_with_the_extremes_in_either_order(sign):
+    # a peak at 0 C and a trough at 80 C, or the other way round
+    values = [0.6 + sign * 1e-3 * math.sin(math.pi * (celsius - (-40)) / 80) for celsius in GRID5]
+    found = grid_tc(GRID5, values)
+    assert found.high - found.low == pytest.approx(2e-3, rel=1e-3)
+    assert found.tc_ppm == pytest.approx(2e-3 / (found.reference * 165) * 1e6, rel=1e-3)
+
+
+def test_grid_tc_takes_the_first_of_a_tie_and_grids_either_way():
+    # two equal peaks at 10 and 60 C; only the first has a raised neighbour,
+    # so its vertex lies above it: slope 0.25 mV, curvature -1.5 mV
+    values = [0.6] * 34
+    values[10] = values[20] = 0.601
+    values[11] = 0.6005
+    found = grid_tc(GRID5, values)
+    assert found.high == pytest.approx(0.601 + 0.00025 ** 2 / (2 * 0.0015), abs=1e-12)
+    assert grid_tc(GRID5[::-1], values[::-1]).tc_ppm == pytest.approx(found.tc_ppm, rel=1e-12)
+
+
+@pytest.mark.parametrize("temperatures, values, message", [
+    (GRID5[:10] + [6.0] + GRID5[11:], [0.6] * 34, "not uniform"),
+    (GRID5[:12], [0.6] * 12, "outside the grid"),
+    (GRID5[:2], [0.6] * 2, "at least"),
+    (GRID5, [0.6] * 33, "values"),
+    (GRID5, [-0.6] * 34, "not positive"),
+])
+def test_grid_tc_refuses_what_gives_no_figure(temperatures, values, message):
+    with pytest.raises(SweepError, match=message):
+        grid_tc(temperatures, values)

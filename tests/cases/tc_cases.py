@@ -10,8 +10,8 @@
 # half of VT ln 8, the conducting floor of the drop across R3
 FLOOR = "0.5 * 8.617333e-5 * (temper + 273.15) * ln(8)"
 
-# the seven grid points of the bench
-GRID = [-40 + index * 27.5 for index in range(7)]
+# the grid points of the bench, 5 C apart
+GRID = [-40 + index * 5 for index in range(34)]
 
 
 def parabola(top, curvature, at):
@@ -21,6 +21,11 @@ def parabola(top, curvature, at):
 
 def line(at_27, slope):
     return f"{at_27:.9g} + {slope:.9g} * (temper - 27)"
+
+
+def window(low, high, inside, outside):
+    """An expression that is `inside` from low to high C and `outside` elsewhere."""
+    return f"(temper > {low:g} && temper < {high:g} ? {inside} : {outside})"
 
 
 def block(vref, drop=f"2 * {FLOOR}", nets=True):

@@ -9,11 +9,16 @@
 # source given both a DC value and a PWL takes the DC value in the bench's
 # own operating point and the PWL in the transient.
 
-# A node whose source has no solution once the time passes 50 us, so that
-# ngspice stops the transient with "timestep too small"
-RUNAWAY = """RRUN run VSS 1meg
-BRUN run VSS v = time > 50u ? (v(run) > 0 ? -1 : 1) : 0
-"""
+def runaway(after="50u", when="1"):
+    """A node whose source has no solution once the time passes after while
+    when holds, so that ngspice stops the transient with "timestep too
+    small"."""
+    return ("RRUN run VSS 1meg\n"
+            f"BRUN run VSS v = (time > {after} && {when}) ? (v(run) > 0 ? -1 : 1) : 0\n")
+
+
+RUNAWAY = runaway()
+
 
 def pwl(points):
     """A PWL list from (time in s, value) pairs."""
@@ -80,7 +85,7 @@ def split(vref_dc, vref_points, drop=0.054, extra=""):
             ".ends yucca_error_amp\n")
 
 
-def settling(final, settle_us, start=12e-6, peak=0.7, end=200e-6, last=None):
+def settling(final, settle_us, start=12e-6, peak=0.7, end=100e-6, last=None):
     """VREF that rises to a peak at start, then falls linearly from 2 % above
     final at 10 + settle_us - 0.5 us to final 1 us later, so that it enters
     the 1 % band at 10 + settle_us us; last, when given, is its level at the

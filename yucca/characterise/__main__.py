@@ -10,8 +10,8 @@ import textwrap
 from datetime import date
 from pathlib import Path
 
-from . import kitdeck, loop, mismatch, table
-from .tc import SweepError, box_tc, read_sweep
+from . import kitdeck, loop, mismatch, sweeps, table
+from .tc import SweepError, box_tc, grid_tc, read_sweep
 
 PROGRAM = "python -m yucca.characterise"
 
@@ -79,13 +79,39 @@ def main(argv=None):
                     "the deck's figures. Exits 2 when the run gives no figures.")
     bench.add_argument("deck", help="the bench deck, with its title line")
     bench.add_argument("--models", choices=kitdeck.MODEL_SETS, default="combined")
-    bench.add_argument("--grid-points", type=int, metavar="N", help="temperatures of the tc grid")
+    route = bench.add_mutually_exclusive_group()
+    route.add_argument("--seed", action="store_true",
+                       help="the tc deck, each sweep started from a node set that the combined set "
+                            "solves at its first point; prints fallbacks_up and fallbacks_down too")
+    route.add_argument("--pointwise", action="store_true",
+                       help="every point of the tc deck's grid solved alone from nothing")
     bench.add_argument("--tighten", type=float, metavar="FACTOR", help="divide reltol, vntol and abstol")
     bench.add_argument("--kit", help="the kit's folder (default $PDK_ROOT/$PDK)")
+    counted = commands.add_parser(
+        "sweeps", help="fallbacks to a full solve inside the tc bench's sweeps",
+        description="Reads the log of a tc run and prints fallbacks_up and fallbacks_down, the points "
+                    "after the first of each sweep that ngspice solved by gmin or source stepping. "
+                    "Exits 2 when the log cannot be read or does not hold both sweeps whole.")
+    counted.add_argument("log", help="run.log of the tc bench")
+    counted.add_argument("--seeded", action="store_true",
+                         help="the run started each sweep from a node set, so its first point is no full solve")
+    against = commands.add_parser(
+        "tcpoints", help="the tc bench's sweep against every point solved alone",
+        description="Reads tc_points.txt of a tc run and of a point-by-point run of the same grid, "
+                    "prints the greatest difference of VREF in uV and the TC of each, and exits 1 when "
+                    "VREF differs by more than --vref-uv at a point or the TC by more than --tc-ppm.")
+    against.add_argument("sweep", help="tc_points.txt of the tc bench")
+    against.add_argument("pointwise", help="tc_points.txt of the point-by-point run")
+    against.add_argument("--vref-uv", type=float, default=1.0)
+    against.add_argument("--tc-ppm", type=float, default=0.01)
     options = parser.parse_args(argv)
 
     if options.command == "deck":
         return deck_figures(options)
+    if options.command == "sweeps":
+        return sweep_fallbacks(options.log, options.seeded)
+    if options.command == "tcpoints":
+        return sweep_against_points(options)
     if options.command == "mc500":
         return monte_carlo(options)
     if options.command == "mismatch":
@@ -127,25 +153,74 @@ def deck_figures(options):
             raise SweepError(f"{', '.join(missing)} not set; the sign-off runs this command")
         header_path, netlist, folder = (os.environ[name] for name in names)
         try:
-            header = Path(header_path).read_text()
+            combined = Path(header_path).read_text()
             text = Path(options.deck).read_text()
         except OSError as error:
             raise SweepError(f"cannot read {error.filename}: {error.strerror}") from None
+        header = combined
         if options.models == "ngspice":
-            header = kitdeck.ngspice_header(header, kit_folder(options.kit))
-        if options.grid_points is not None:
-            text = kitdeck.regrid(text, options.grid_points)
+            header = kitdeck.ngspice_header(combined, kit_folder(options.kit))
         if options.tighten is not None:
             text = kitdeck.tighten(text, options.tighten)
         corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
         title = f"{Path(options.deck).name} on the {options.models} model set at {corner}"
-        found = kitdeck.run(kitdeck.compose(title, header, netlist, kitdeck.deck_body(text)), folder)
+        body = kitdeck.deck_body(text)
+        try:
+            if options.seed:
+                found = kitdeck.seeded_run(title, combined, header, netlist, body, folder).figures
+            elif options.pointwise:
+                temperatures = kitdeck.grid(text)
+                deck = kitdeck.compose(f"{title}, point by point", header, netlist,
+                                       kitdeck.split(body)[0] + kitdeck.pointwise_control(temperatures))
+                kitdeck.run(deck, folder, judged=False)
+                found = kitdeck.pointwise_figures(folder, temperatures)
+            else:
+                found = kitdeck.run(kitdeck.compose(title, header, netlist, body), folder).figures
+        except SweepError as error:
+            raise SweepError(f"{corner}: {error}") from None
     except SweepError as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return 2
-    for name, value in found.figures.items():
+    for name, value in found.items():
         print(f"{name} = {value:.9g}")
     return 0
+
+
+def sweep_fallbacks(path, seeded):
+    try:
+        found = sweeps.figures(sweeps.read_log(path), seeded)
+    except SweepError as error:
+        print(f"{PROGRAM}: {error}", file=sys.stderr)
+        return 2
+    for name, value in found.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+def sweep_against_points(options):
+    try:
+        temperatures, swept = read_sweep(options.sweep)
+        alone_at, alone = read_sweep(options.pointwise)
+        if temperatures != alone_at:
+            raise SweepError("the two runs do not hold the same grid points")
+        difference = max(abs(a - b) for a, b in zip(swept, alone)) * 1e6
+        tc_sweep = grid_tc(temperatures, swept).tc_ppm
+        tc_alone = grid_tc(temperatures, alone).tc_ppm
+    except SweepError as error:
+        print(f"{PROGRAM}: {error}", file=sys.stderr)
+        return 2
+    print(f"vref_difference_uv = {difference:.6g}")
+    print(f"tc_sweep_ppm = {tc_sweep:.9g}")
+    print(f"tc_pointwise_ppm = {tc_alone:.9g}")
+    status = 0
+    if difference > options.vref_uv:
+        print(f"{PROGRAM}: VREF differs by {difference:.3g} uV, over {options.vref_uv:g}", file=sys.stderr)
+        status = 1
+    if abs(tc_sweep - tc_alone) > options.tc_ppm:
+        print(f"{PROGRAM}: the TC differs by {abs(tc_sweep - tc_alone):.3g} ppm/C, over {options.tc_ppm:g}",
+              file=sys.stderr)
+        status = 1
+    return status
 
 
 def loop_figures(path):

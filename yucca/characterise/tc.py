@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+from dataclasses import dataclass
 from numbers import Real
 
 MINIMUM_POINTS = 3
@@ -81,6 +82,53 @@ def box_tc(temperatures, values, reference_temperature=27.0, reference=None):
 
     span = temperatures[-1] - temperatures[0]
     return (max(values) - min(values)) / (reference * span) * 1e6
+
+
+@dataclass
+class GridFigures:
+    tc_ppm: float
+    low: float
+    high: float
+    reference: float
+
+
+def grid_tc(temperatures, values, reference_temperature=27.0):
+    """Box-method TC of a uniform grid as the tc bench takes it: the
+    reference from the parabola through the nearest grid point and its
+    neighbours, and an extreme inside the grid from the vertex of the
+    parabola through it and its neighbours."""
+    temperatures, values = checked_sweep(temperatures, values)
+    reference_temperature = number(reference_temperature, "reference temperature")
+    step = temperatures[1] - temperatures[0]
+    for index in range(1, len(temperatures)):
+        if abs(temperatures[index] - temperatures[index - 1] - step) > 1e-9 * step:
+            raise SweepError(f"the grid is not uniform at {temperatures[index]:g} C")
+    last = len(values) - 1
+    if not temperatures[0] <= reference_temperature <= temperatures[-1]:
+        raise SweepError(f"reference temperature {reference_temperature:g} C is outside the grid")
+
+    def parabola(at):
+        return (values[at + 1] - values[at - 1]) / 2, values[at + 1] - 2 * values[at] + values[at - 1]
+
+    nearest = min(max(round((reference_temperature - temperatures[0]) / step), 1), last - 1)
+    offset = (reference_temperature - temperatures[nearest]) / step
+    slope, curvature = parabola(nearest)
+    reference = values[nearest] + offset * slope + offset * offset * curvature / 2
+    if reference <= 0:
+        raise SweepError(f"reference value {reference:g} is not positive")
+
+    high_at, low_at = values.index(max(values)), values.index(min(values))
+    high, low = values[high_at], values[low_at]
+    if 0 < high_at < last:
+        slope, curvature = parabola(high_at)
+        if curvature < 0:
+            high = values[high_at] - slope * slope / (2 * curvature)
+    if 0 < low_at < last:
+        slope, curvature = parabola(low_at)
+        if curvature > 0:
+            low = values[low_at] - slope * slope / (2 * curvature)
+    span = temperatures[-1] - temperatures[0]
+    return GridFigures((high - low) / (reference * span) * 1e6, low, high, reference)
 
 
 def data_lines(path):

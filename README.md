@@ -27,7 +27,10 @@ vccd_absent_powerup and shifter benches hold them at the five corners
 (doc/schematic.rst). The tc deck runs a second time, as the command bench
 tc_resistor_tc, on the kit's libs.tech/ngspice models: the combined set that
 signoff simulates loses the xhigh_po body's temperature coefficient under
-ngspice-45, and libs.tech/ngspice applies it.
+ngspice-45, and libs.tech/ngspice applies it. The tc, mc and line benches
+solve one point of their sweep from nothing and reach the others by
+continuation from the point before, and the transient benches end once
+their figures are decided.
 The mc bench runs 40 mismatch samples at each corner, and the sens bench
 gives the sensitivity of VREF to each matched group, from which
 `python -m yucca.characterise mismatch` predicts the spread. The block has
@@ -69,8 +72,9 @@ doc/schematic.rst, `make crossings`, which runs the corner crossings of
 signoff/crossings.toml on the iq, amp, loop, startup, shifter, vccd_loss
 and tc benches into build/crossings, `make startup_mc`, which runs the
 startup bench with 40 mismatch samples at ss and fs, -40 C, and
-`make tc_study`, which runs both tc benches with their tolerances tightened
-by ten and on a 5 C grid into build/tc_study. None of these is part of
+`make tc_study`, which runs both tc benches beside every point of their grid
+solved alone from nothing and with their tolerances tightened by ten, at
+every corner, into build/tc_study. None of these is part of
 `make test`. .ci/run
 installs the system packages it needs, runs `make test` and prints
 signoff/pending.
@@ -117,8 +121,8 @@ ngspice-45, so tc_ppm is that of nearly flat resistor bodies. The own row
 tc_ppm_resistor_tc holds the block to the same limit on libs.tech/ngspice,
 which applies the coefficient, and passes on the schematic at all five
 corners; the combined set's flat reading stays in signoff/pending as a
-miss of the kit. Its bench takes 58 to 154 s a corner on one core, over the
-15 s that the study's budget allows, which signoff/pending also lists.
+miss of the kit. Its bench takes TCR_RANGE s a corner on one core, within
+the 15 s that the study's budget allows.
 
 The primitives end at SIGNOFF OPEN. Every cell that holds a device (PNP and
 resistor arrays, MOS rows, pairs, mirrors and MIM arrays) passed DRC on the
