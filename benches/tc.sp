@@ -9,9 +9,9 @@
 * unset, and setcirc back to the bench, lets each point start from the one
 * before while the kit stays read under hsa. Gmin stepping ignores the
 * node set, so the first point of each sweep is solved beforehand and held
-* to the conducting state, once more at gmin 1e-15 if it lies outside, and
-* the run quits with status 3 if it still does. The sweep then starts with
-* the same options. A sweep that starts at 15 C or above falls back to a
+* to the conducting state, once more at gmin 1e-15 if it lies outside. If
+* it still does, no sweep runs and the figure is 1000. The sweep then starts
+* with the same options. A sweep that starts at 15 C or above falls back to a
 * full solve at its second and third points, whatever the step, so the
 * sweep down starts with two.
 *
@@ -52,7 +52,7 @@ let vref_sweep = grid * 0
 let margin_sweep = grid * 0
 let split = grid * 0
 let first = vector(2)
-let counts = vector(2) * 0
+let counts = vector(3) * 0
 let start = 0
 let stop = 0
 let step = 0
@@ -108,7 +108,8 @@ foreach direction 1 -1
     let vref_now = first[0]
     let margin_now = first[1] * 1000
     echo "tc: the first point at $&start C lies outside the conducting state, VREF $&vref_now V, R3 margin $&margin_now mV"
-    quit 3
+    let counts[2] = 1
+    break
   end
 
   * the sweep, each point from the one before
@@ -172,6 +173,23 @@ foreach direction 1 -1
     end
     let index = index + 1
   end
+end
+
+* A sweep that starts outside the conducting state is not run. VREF at
+* 27 C is solved on its own for the log.
+if counts[2] > 0
+  echo "tc: sweeps skipped"
+  option temp = 27
+  op
+  let tc_ppm = 1000
+  let vref_27c_v = v(vref)
+  let r3_margin_mv = first[1] * 1000
+  let second_solutions = counts[0]
+  print tc_ppm
+  print vref_27c_v
+  print r3_margin_mv
+  print second_solutions
+  quit 0
 end
 echo "tc: sweeps done"
 

@@ -115,6 +115,16 @@ def test_garbled_logs_fail(text, message):
         sweeps.figures(text, seeded=False)
 
 
+def test_skipped_sweeps_say_so():
+    # the first point lay outside and the deck ran no sweep
+    text = "\n".join(["tc: first point at -40 C"] + SOLVE +
+                      ["tc: the first point at -40 C lies outside the conducting state", "tc: sweeps skipped",
+                       "tc_ppm = 1.0e+03"]) + "\n"
+    assert sweeps.figures(text, seeded=False) == {"sweeps_skipped": 1}
+    with pytest.raises(SweepError, match="skipped inside"):
+        sweeps.figures("tc: first point at -40 C\ntc: sweep from -40 C\ntc: sweeps skipped\n", seeded=False)
+
+
 def test_command_prints_both_counts(tmp_path, capsys):
     path = tmp_path / "run.log"
     path.write_text(log(sweep(-40, SOLVE, SOLVE * 2), sweep(125, SOLVE, SOLVE)))

@@ -97,12 +97,15 @@ def test_conducting_floor_inside_the_range(margin, passes, tmp_path):
 
 
 @pytest.mark.parametrize("low, high, celsius", [(-41, -35, -40), (120, 126, 125)])
-def test_first_point_outside_voids_the_run(low, high, celsius, tmp_path):
-    # a sweep that starts outside the conducting state, even at gmin 1e-15
+def test_first_point_outside_fails_the_run(low, high, celsius, tmp_path):
+    # a sweep that would start outside the conducting state, even at gmin
+    # 1e-15, is not run, and the figure fails
     drop = f"{FLOOR} + {window(low, high, -1e-3, 5e-3)}"
-    code, output = voided("tc", block(line(0.6, 0), drop=drop), tmp_path)
-    assert code == 3
+    code, output, found = run_deck("tc", block(line(0.6, 0), drop=drop), tmp_path, params=PARAMS)
+    assert code == 0, output[-2000:]
+    assert found["tc_ppm"] == 1000
     assert f"tc: the first point at {celsius} C lies outside the conducting state" in output
+    assert "tc: sweeps skipped" in output and "tc: sweeps done" not in output
 
 
 @pytest.mark.parametrize("level, passes", [(0.719, True), (0.721, False), (0.481, True), (0.479, False)])
@@ -112,9 +115,9 @@ def test_vref_window(level, passes, tmp_path):
 
 
 @pytest.mark.parametrize("level", [0.721, 0.479])
-def test_vref_outside_the_window_everywhere_voids_the_run(level, tmp_path):
-    code, output = voided("tc", block(line(level, 0)), tmp_path)
-    assert code == 3 and "tc: the first point at -40 C lies outside" in output
+def test_vref_outside_the_window_everywhere_fails(level, tmp_path):
+    found = tc(block(line(level, 0)), tmp_path)
+    assert found["tc_ppm"] == 1000
 
 
 def test_missing_core_nets_void_the_run(tmp_path):

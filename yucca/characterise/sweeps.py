@@ -13,6 +13,7 @@ AGAIN = re.compile(r"^tc: first point at (\S+) C solved again at gmin 1e-15$")
 START = re.compile(r"^tc: sweep from (\S+) C$")
 END = re.compile(r"^tc: sweep from (\S+) C done$")
 DONE = "tc: sweeps done"
+SKIPPED = "tc: sweeps skipped"
 
 # A solve by stepping opens with one of these notes; true gmin stepping and
 # source stepping that follow a failed gmin stepping belong to the same solve.
@@ -55,7 +56,8 @@ def temperature(text, number):
 
 
 def read(text, seeded):
-    """The sweeps of a tc run's log, each with its fallbacks to a full solve.
+    """The sweeps of a tc run's log, each with its fallbacks to a full solve,
+    or None when the deck skipped them.
 
     Unseeded, the first point of a sweep is solved by stepping like the
     operating point before it, so the first solve of the sweep is that
@@ -91,6 +93,10 @@ def read(text, seeded):
             sweeps.append(current)
             current = None
             continue
+        if text_line == SKIPPED:
+            if current is not None:
+                raise SweepError(f"log line {number}: the sweeps were skipped inside the sweep from {current.start:g} C")
+            return None
         if text_line == DONE:
             if current is not None:
                 raise SweepError(f"log line {number}: the sweeps ended inside the sweep from {current.start:g} C")
@@ -110,8 +116,13 @@ def read(text, seeded):
 
 
 def figures(text, seeded):
-    """fallbacks_up and fallbacks_down of a tc run's log."""
-    found = {sweep.start: sweep for sweep in read(text, seeded)}
+    """fallbacks_up and fallbacks_down of a tc run's log, or sweeps_skipped
+    when the deck found a first point outside the conducting state and ran
+    no sweep, which its figure of 1000 fails."""
+    found = read(text, seeded)
+    if found is None:
+        return {"sweeps_skipped": 1}
+    found = {sweep.start: sweep for sweep in found}
     low, high = min(found), max(found)
     return {"fallbacks_up": found[low].fallbacks, "fallbacks_down": found[high].fallbacks}
 
