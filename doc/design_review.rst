@@ -1037,3 +1037,23 @@ the continuation run unless the row names another.
        at its second and third points stays a strict xfail of
        tests/test_bandgap_benches.py.
 
+
+14 Documents
+============
+
+The case below was found by reading the documents against the project's
+own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 32 24
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - The summary table gave CI's 40-sample sigma as the block's spread,
+       and nothing said what VREF may drive or how it overshoots at start-up.
+     - The table quotes make mc500 (0.574 %), and the README states both.
+     - Documents only, no run.

@@ -35,8 +35,9 @@ mirror, and 2 pF of compensation ties GATE to VDDA.
 
 The main quantities of the schematic at tt, 3.3 V and 27 C are listed below.
 They come from the repair run of Section 2, except the offset, which the
-offset bench gives (``signoff sim`` at commit ac69fd8), and the comparison
-of Section 3. The repair run changed no device, and its figures other than
+offset bench gives (``signoff sim`` at commit ac69fd8), the mismatch
+spread, which the 500-sample run of ``make mc500`` gives at the same commit
+(Section 5.5), and the comparison of Section 3. The repair run changed no device, and its figures other than
 those of the tc bench equal the start-up run's that Sections 3 to 8 give.
 
 .. list-table::
@@ -68,8 +69,8 @@ those of the tc bench equal the start-up run's that Sections 3 to 8 give.
      - 83.7 dB and 44.6 dB
    * - DC gain of the error amplifier
      - 102.2 dB
-   * - sigma(VREF)/VREF from 40 mismatch samples
-     - 0.50 % (Section 5)
+   * - sigma(VREF)/VREF at tt, 27 C
+     - 0.574 % from 500 mismatch samples (Section 5.5)
 
 2 Figures
 =========

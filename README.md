@@ -11,10 +11,15 @@ chips, after "A low-voltage, low-power current-mode bandgap reference"
 (Section 3). It runs from a 3.0 to 3.6 V analog rail (VDDA), is enabled from
 the 1.8 V core domain (VCCD) through a level shifter, and delivers VREF near
 0.6 V, decoupled by a MIM capacitor, together with a mirrored bias current
-(IBIAS). Every device is a thick-oxide g5v0d10v5 transistor, a
-pnp_05v5_W3p40L3p40 unit, an xhigh_po resistor or a cap_mim_m3_1 capacitor.
-The layout is drawn by the Python primitives in yucca/primitives, which write
-Magic Tcl, so the next block can be drawn the same way.
+(IBIAS). VREF is the current of M4 in R4, unbuffered, so its DC source
+resistance is that of R4, and it must drive only a high-impedance input such
+as a gate or a buffer. At power-up and at each rise of EN, VREF can rise for
+a few microseconds to several times its final value before it settles, so
+whatever it drives must withstand that. Every device is a thick-oxide
+g5v0d10v5 transistor, a pnp_05v5_W3p40L3p40 unit, an xhigh_po resistor or a
+cap_mim_m3_1 capacitor. The layout is drawn by the Python primitives in
+yucca/primitives, which write Magic Tcl, so the next block can be drawn the
+same way.
 
 So far the primitive library is built: guard rings, PNP and resistor arrays,
 MOS rows, matched pairs and current mirrors of g5v0d10v5 devices, MIM
