@@ -49,7 +49,7 @@ of main at commit c9d69c0, pinned to two cores, after the review
 repairs of Section 11; it replaces the start-up run as the source of those
 Sections' figures where the two differ.
 The run named "the continuation run" is ``make test`` by .ci/run on a
-clean clone of main at commit CONT_COMMIT, pinned to two cores with nothing
+clean clone of main at commit 56bde53, pinned to two cores with nothing
 else running on the machine, after the benches were moved to continuation
 and shortened (Section 13).
 
@@ -963,10 +963,14 @@ the continuation run unless the row names another.
        others by continuation (P3), and the transient benches end once
        their figures are decided (W2). No row, corner, temperature, sample
        or fault was cut, and no limit changed.
-     - The continuation run: the block's sign-off took BLOCK_2CORE s and
-       .ci/run CI_2CORE s pinned to two cores, and CI_8CORE s on eight
-       cores. The README's CI table gives each bench's time a run and its
-       count of runs in that run.
+     - The continuation run: the block's sign-off took 1997 s (990 s of
+       rows, 1006 s of faults) and .ci/run 2474 s pinned to two cores,
+       against 1500 s and 2100 s, and .ci/run took 1224 s on eight cores
+       at the same commit. Not met: half of the block's time is the fault
+       amp_pair_minimum, whose 200 mc samples signoff runs one after another
+       (1005 s), and at ff, sf and fs the mc sweep falls back to a full solve
+       at the two points after its first (README, Section 6.1). The row
+       yucca:time:ci in signoff/pending holds both figures.
    * - P3
      - Under signoff's ngbehavior=hsa ngspice solved every point of a DC
        temperature sweep from nothing by gmin stepping. On libs.tech/
@@ -979,19 +983,24 @@ the continuation run unless the row names another.
        libs.tech/ngspice each sweep starts from a node set that the
        combined set solves at its first point, and the sweep down runs on
        a copy of the circuit seeded at 125 C.
-     - In the continuation run tc took TC_RANGE s and tc_resistor_tc
-       TCR_RANGE s a corner; the pending row yucca:time:tc_resistor_tc is
-       gone. ``make tc_study`` (TCSTUDY_RUN): every grid point within
+     - Under ``signoff sim ... -j 1``, each corner on a core of its own with
+       the other four beside it (tree of commit 56bde53), tc took 7.2 to
+       13.8 s and tc_resistor_tc 11.0 to 12.5 s a corner; the pending row
+       yucca:time:tc_resistor_tc is gone. In the continuation run, two runs
+       at a time on two cores, tc took up to 16.3 s (sf). ``make tc_study``
+       (tree of commit 56bde53, 8 cores): every grid point within
        0.03 uV of the point-by-point solve on the combined set at all five
        corners and within 0.32 uV on libs.tech/ngspice at tt, ss and sf,
        every TC within 0.0002 ppm/C of it; the point-by-point solve on
-       libs.tech/ngspice at ff and fs POINTS_FF_FS. The earlier bench lies
+       libs.tech/ngspice failed at 105 and 125 C at ff, with its other 32
+       points within 0.34 uV, and had not ended at fs after the study's
+       120 minutes. The earlier bench lies
        within 0.0011 ppm/C of the new one at every corner on both sets.
        tests/test_bandgap_benches.py reads the log of tc at tt on the
        combined set and fails if the sweep up solves a point after its
        first from nothing, and holds that run against the point-by-point
        solve within 1 uV and 0.01 ppm/C; tests/test_sweeps.py counts the
-       solves of cut, garbled and hand-made logs. The mc bench reads every
+       solves of cut, garbled and composed logs. The mc bench reads every
        sigma figure within 0.0004 % of VREF of the earlier bench at all
        five corners ("Yucca Bandgap Schematic", Section 5).
    * - W2
@@ -1029,13 +1038,15 @@ the continuation run unless the row names another.
        sweep, every point of both sweeps is held to the conducting state,
        the sweep down must agree with the sweep up within 1 uV at every
        point, and the fallbacks of each sweep are counted and printed.
-     - The continuation run: the sweeps lie at most SPLIT_MAX uV apart at
+     - The continuation run: the sweeps lie at most 0.028 uV apart at
        every corner on both sets. tests/test_tc_bench.py fails a sweep
        down 1.1 uV off in either direction and passes one 0.9 uV off, fails
-       one that leaves the window inside the range, and voids a run whose
-       first point lies outside at either end; the sweep down falling back
-       at its second and third points stays a strict xfail of
-       tests/test_bandgap_benches.py.
+       one that leaves the window inside the range, and fails a run whose
+       first point lies outside at either end, which skips the sweeps; the
+       sweep down falling back at its second and third points stays a
+       strict xfail of tests/test_bandgap_benches.py. With the fault
+       pnp_array_1to1 the first point lies outside at every corner, the
+       sweeps are skipped and tc_ppm reads 1000 (the continuation run).
 
 
 14 Documents

@@ -34,11 +34,12 @@ its threshold spread to the input than at the sizes of commit c170251
 mirror, and 2 pF of compensation ties GATE to VDDA.
 
 The main quantities of the schematic at tt, 3.3 V and 27 C are listed below.
-They come from the repair run of Section 2, except the offset, which the
-offset bench gives (``signoff sim`` at commit ac69fd8), the mismatch
+They come from the continuation run of Section 2, except the offset, which
+the offset bench gives (``signoff sim`` at commit ac69fd8), the mismatch
 spread, which the 500-sample run of ``make mc500`` gives at the same commit
-(Section 5.5), and the comparison of Section 3. The repair run changed no device, and its figures other than
-those of the tc bench equal the start-up run's that Sections 3 to 8 give.
+(Section 5.5), and the comparison of Section 3. The repair and continuation
+runs changed no device, and their figures of the AC, iq and amp benches
+equal the start-up run's that Sections 3 to 8 give.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +78,10 @@ those of the tc bench equal the start-up run's that Sections 3 to 8 give.
 
 Every figure of the run below is a schematic item of signoff/bandgap.toml.
 The run is ``make test`` by .ci/run on a clean clone of main at commit
-c9d69c0, pinned to two cores, called the repair run in "Yucca Bandgap
-Design Review". The table was written from the spec/values.csv of its
+56bde53, pinned to two cores, called the continuation run in "Yucca Bandgap
+Design Review"; the benches reach their sweep points by continuation and
+the transient benches end once their figures are decided (Sections 5, 6,
+7 and 10). The table was written from the spec/values.csv of its
 block sign-off by ``python -m yucca.characterise table --worst``, which
 keeps one line for each row and condition. The margin is the distance
 inside the limit. Each corner runs at its own VDDA (3.3, 3.0, 3.6, 3.0 and
@@ -379,9 +382,9 @@ stretch rows, which gate nothing.
      - tt
      - -
      - corner
-     - 0.005008
+     - 0.005007
      - at most 0.01
-     - 0.004992
+     - 0.004993
      - sigma/mean of 40 samples
      - schematic
    * - mc_sigma_27c
@@ -397,18 +400,18 @@ stretch rows, which gate nothing.
      - ff
      - -
      - corner
-     - 0.004878
+     - 0.004881
      - at most 0.01
-     - 0.005122
+     - 0.005119
      - sigma/mean of 40 samples
      - schematic
    * - mc_sigma_27c
      - sf
      - -
      - corner
-     - 0.004961
+     - 0.004959
      - at most 0.01
-     - 0.005039
+     - 0.005041
      - sigma/mean of 40 samples
      - schematic
    * - mc_sigma_27c
@@ -604,22 +607,76 @@ stretch rows, which gate nothing.
      - tt
      - -40
      - corner
-     - 10.02
+     - 10.09
      - at most 50
-     - 39.98
+     - 39.91
      - us
      - schematic
    * - startup_settle
      - tt
      - 27
      - corner
-     - 15.34
+     - 15.32
      - at most 50
-     - 34.66
+     - 34.68
      - us
      - schematic
    * - startup_settle
      - tt
+     - 125
+     - corner
+     - 22.42
+     - at most 50
+     - 27.58
+     - us
+     - schematic
+   * - startup_settle
+     - ss
+     - -40
+     - corner
+     - 10.03
+     - at most 50
+     - 39.97
+     - us
+     - schematic
+   * - startup_settle
+     - ss
+     - 27
+     - corner
+     - 11.02
+     - at most 50
+     - 38.98
+     - us
+     - schematic
+   * - startup_settle
+     - ss
+     - 125
+     - corner
+     - 23.59
+     - at most 50
+     - 26.41
+     - us
+     - schematic
+   * - startup_settle
+     - ff
+     - -40
+     - corner
+     - 9.339
+     - at most 50
+     - 40.66
+     - us
+     - schematic
+   * - startup_settle
+     - ff
+     - 27
+     - corner
+     - 14.41
+     - at most 50
+     - 35.59
+     - us
+     - schematic
+   * - startup_settle
+     - ff
      - 125
      - corner
      - 22.23
@@ -628,111 +685,57 @@ stretch rows, which gate nothing.
      - us
      - schematic
    * - startup_settle
-     - ss
-     - -40
-     - corner
-     - 9.922
-     - at most 50
-     - 40.08
-     - us
-     - schematic
-   * - startup_settle
-     - ss
-     - 27
-     - corner
-     - 10.96
-     - at most 50
-     - 39.04
-     - us
-     - schematic
-   * - startup_settle
-     - ss
-     - 125
-     - corner
-     - 23.49
-     - at most 50
-     - 26.51
-     - us
-     - schematic
-   * - startup_settle
-     - ff
-     - -40
-     - corner
-     - 9.594
-     - at most 50
-     - 40.41
-     - us
-     - schematic
-   * - startup_settle
-     - ff
-     - 27
-     - corner
-     - 14.42
-     - at most 50
-     - 35.58
-     - us
-     - schematic
-   * - startup_settle
-     - ff
-     - 125
-     - corner
-     - 21.92
-     - at most 50
-     - 28.08
-     - us
-     - schematic
-   * - startup_settle
      - sf
      - -40
      - corner
-     - 11.71
+     - 11.78
      - at most 50
-     - 38.29
+     - 38.22
      - us
      - schematic
    * - startup_settle
      - sf
      - 27
      - corner
-     - 13.39
+     - 13.5
      - at most 50
-     - 36.61
+     - 36.5
      - us
      - schematic
    * - startup_settle
      - sf
      - 125
      - corner
-     - 20.76
+     - 20.79
      - at most 50
-     - 29.24
+     - 29.21
      - us
      - schematic
    * - startup_settle
      - fs
      - -40
      - corner
-     - 12.26
+     - 12.23
      - at most 50
-     - 37.74
+     - 37.77
      - us
      - schematic
    * - startup_settle
      - fs
      - 27
      - corner
-     - 16.64
+     - 16.5
      - at most 50
-     - 33.36
+     - 33.5
      - us
      - schematic
    * - startup_settle
      - fs
      - 125
      - corner
-     - 31.13
+     - 30.89
      - at most 50
-     - 18.87
+     - 19.11
      - us
      - schematic
    * - line_regulation
@@ -1594,180 +1597,180 @@ stretch rows, which gate nothing.
      - tt vos=-0.01
      - -40
      - corner
-     - 6.665
+     - 6.624
      - at most 50
-     - 43.33
+     - 43.38
      - us
      - schematic
    * - startup_offset
      - tt vos=0.01
      - -40
      - corner
-     - 11.79
+     - 11.85
      - at most 50
-     - 38.21
+     - 38.15
      - us
      - schematic
    * - startup_offset
      - tt vos=-0.01
      - 125
      - corner
-     - 20.57
+     - 20.81
      - at most 50
-     - 29.43
+     - 29.19
      - us
      - schematic
    * - startup_offset
      - tt vos=0.01
      - 125
      - corner
-     - 24.29
+     - 24.42
      - at most 50
-     - 25.71
+     - 25.58
      - us
      - schematic
    * - startup_offset
      - ss vos=-0.01
      - -40
      - corner
-     - 10.04
+     - 10.15
      - at most 50
-     - 39.96
+     - 39.85
      - us
      - schematic
    * - startup_offset
      - ss vos=0.01
      - -40
      - corner
-     - 9.866
+     - 9.951
      - at most 50
-     - 40.13
+     - 40.05
      - us
      - schematic
    * - startup_offset
      - ss vos=-0.01
      - 125
      - corner
-     - 21.36
+     - 21.46
      - at most 50
-     - 28.64
+     - 28.54
      - us
      - schematic
    * - startup_offset
      - ss vos=0.01
      - 125
      - corner
-     - 25.81
+     - 25.94
      - at most 50
-     - 24.19
+     - 24.06
      - us
      - schematic
    * - startup_offset
      - ff vos=-0.01
      - -40
      - corner
-     - 8.662
+     - 8.343
      - at most 50
-     - 41.34
+     - 41.66
      - us
      - schematic
    * - startup_offset
      - ff vos=0.01
      - -40
      - corner
-     - 10.84
+     - 10.6
      - at most 50
-     - 39.16
+     - 39.4
      - us
      - schematic
    * - startup_offset
      - ff vos=-0.01
      - 125
      - corner
-     - 20.25
+     - 20.74
      - at most 50
-     - 29.75
+     - 29.26
      - us
      - schematic
    * - startup_offset
      - ff vos=0.01
      - 125
      - corner
-     - 23.84
+     - 24.07
      - at most 50
-     - 26.16
+     - 25.93
      - us
      - schematic
    * - startup_offset
      - sf vos=-0.01
      - -40
      - corner
-     - 10.05
+     - 10.15
      - at most 50
-     - 39.95
+     - 39.85
      - us
      - schematic
    * - startup_offset
      - sf vos=0.01
      - -40
      - corner
-     - 13.3
+     - 13.37
      - at most 50
-     - 36.7
+     - 36.63
      - us
      - schematic
    * - startup_offset
      - sf vos=-0.01
      - 125
      - corner
-     - 18.93
+     - 18.95
      - at most 50
-     - 31.07
+     - 31.05
      - us
      - schematic
    * - startup_offset
      - sf vos=0.01
      - 125
      - corner
-     - 22.87
+     - 22.91
      - at most 50
-     - 27.13
+     - 27.09
      - us
      - schematic
    * - startup_offset
      - fs vos=-0.01
      - -40
      - corner
-     - 10.84
+     - 10.78
      - at most 50
-     - 39.16
+     - 39.22
      - us
      - schematic
    * - startup_offset
      - fs vos=0.01
      - -40
      - corner
-     - 13.76
+     - 13.74
      - at most 50
-     - 36.24
+     - 36.26
      - us
      - schematic
    * - startup_offset
      - fs vos=-0.01
      - 125
      - corner
-     - 24.85
+     - 28.48
      - at most 50
-     - 25.15
+     - 21.52
      - us
      - schematic
    * - startup_offset
      - fs vos=0.01
      - 125
      - corner
-     - 33.25
+     - 33.35
      - at most 50
-     - 16.75
+     - 16.65
      - us
      - schematic
    * - startup_current
@@ -2089,106 +2092,106 @@ stretch rows, which gate nothing.
      - tt
      - -40
      - corner
-     - 0.19
+     - 0.1908
      - at most 1
-     - 0.81
+     - 0.8092
      - uA
      - schematic
    * - vccd_absent_powerup_idd
      - tt
      - 125
      - corner
-     - 0.1452
+     - 0.1461
      - at most 1
-     - 0.8548
+     - 0.8539
      - uA
      - schematic
    * - vccd_absent_powerup_idd
      - ss
      - -40
      - corner
-     - 0.1826
+     - 0.1831
      - at most 1
-     - 0.8174
+     - 0.8169
      - uA
      - schematic
    * - vccd_absent_powerup_idd
      - ss
      - 125
      - corner
-     - 0.1355
+     - 0.1365
      - at most 1
-     - 0.8645
+     - 0.8635
      - uA
      - schematic
    * - vccd_absent_powerup_idd
      - ff
      - -40
      - corner
-     - 0.199
+     - 0.1998
      - at most 1
-     - 0.801
+     - 0.8002
      - uA
      - schematic
    * - vccd_absent_powerup_idd
      - ff
      - 125
      - corner
-     - 0.166
+     - 0.157
      - at most 1
-     - 0.834
+     - 0.843
      - uA
      - schematic
    * - vccd_absent_powerup_idd
      - sf
      - -40
      - corner
-     - 0.1951
+     - 0.1957
      - at most 1
-     - 0.8049
+     - 0.8043
      - uA
      - schematic
    * - vccd_absent_powerup_idd
      - sf
      - 125
      - corner
-     - 0.1414
+     - 0.1421
      - at most 1
-     - 0.8586
+     - 0.8579
      - uA
      - schematic
    * - vccd_absent_powerup_idd
      - fs
      - -40
      - corner
-     - 0.1881
+     - 0.1888
      - at most 1
-     - 0.8119
+     - 0.8112
      - uA
      - schematic
    * - vccd_absent_powerup_idd
      - fs
      - 125
      - corner
-     - 0.1494
+     - 0.1508
      - at most 1
-     - 0.8506
+     - 0.8492
      - uA
      - schematic
    * - vccd_absent_powerup_vref
      - tt
      - -40
      - corner
-     - 0.5244
+     - 0.5264
      - at most 50
-     - 49.48
+     - 49.47
      - mV
      - schematic
    * - vccd_absent_powerup_vref
      - tt
      - 125
      - corner
-     - 0.4393
+     - 0.437
      - at most 50
      - 49.56
      - mV
@@ -2197,16 +2200,16 @@ stretch rows, which gate nothing.
      - ss
      - -40
      - corner
-     - 0.507
+     - 0.5252
      - at most 50
-     - 49.49
+     - 49.47
      - mV
      - schematic
    * - vccd_absent_powerup_vref
      - ss
      - 125
      - corner
-     - 0.4318
+     - 0.4326
      - at most 50
      - 49.57
      - mV
@@ -2215,7 +2218,7 @@ stretch rows, which gate nothing.
      - ff
      - -40
      - corner
-     - 0.5058
+     - 0.5123
      - at most 50
      - 49.49
      - mV
@@ -2224,16 +2227,16 @@ stretch rows, which gate nothing.
      - ff
      - 125
      - corner
-     - 0.4357
+     - 0.4331
      - at most 50
-     - 49.56
+     - 49.57
      - mV
      - schematic
    * - vccd_absent_powerup_vref
      - sf
      - -40
      - corner
-     - 0.4958
+     - 0.5029
      - at most 50
      - 49.5
      - mV
@@ -2242,7 +2245,7 @@ stretch rows, which gate nothing.
      - sf
      - 125
      - corner
-     - 0.4085
+     - 0.4083
      - at most 50
      - 49.59
      - mV
@@ -2251,7 +2254,7 @@ stretch rows, which gate nothing.
      - fs
      - -40
      - corner
-     - 0.5427
+     - 0.5421
      - at most 50
      - 49.46
      - mV
@@ -2260,7 +2263,7 @@ stretch rows, which gate nothing.
      - fs
      - 125
      - corner
-     - 0.4628
+     - 0.464
      - at most 50
      - 49.54
      - mV
@@ -2497,9 +2500,11 @@ The figures below are sigma over mean of the 40 samples of each corner in
 the MC run of Section 2. Every sample of every corner printed
 conducting = 1. One of the 600 points (ff, sample 25, 125 C) was solved a
 second time and landed in the conducting state. The bench by continuation
-reads every figure within MC_DIFF % of VREF of these at every corner
-(``signoff sim ... mc --samples 40`` at each corner on the tree of
-MC_COMMIT), and no point of its 200 samples needed a second solution.
+in the continuation run ("Yucca Bandgap Design Review", Section 1) reads
+the same figures to the digits given, and every figure within 0.0004 % of
+VREF of those of ``signoff run`` on a clean clone of commit fe32867, the
+bench before continuation; no point of its 200 samples lay outside the
+conducting state.
 
 .. list-table::
    :header-rows: 1
@@ -2861,7 +2866,11 @@ and 1 us steps with it.
 -----------
 
 settle_us of the start-up run, in us, against the limit of 50 us. Every run
-took one transient.
+took one transient. The benches as shortened since (case W2 of the review)
+read within 0.31 us of these at every point of startup_settle in the
+continuation run, and within 0.49 us at every point of startup_offset but
+fs, 125 C, -10 mV, which reads 28.48 us where the table gives 24.85 us; the
+earlier deck itself reads 28.40 us there at reltol = 1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -2991,7 +3000,12 @@ by tens of uA for tens of ps on floating nodes (case S3 of the review).
 The rows run at -40 C, where the detector's pull-up is weakest, and at
 125 C, where leakage is greatest.
 
-Figures of the start-up run:
+Figures of the start-up run follow. The benches as shortened since (case W2
+of the review) read the same vccd_loss and vccd_loss_disabled figures to
+the digits given in the continuation run, and the vccd_absent_powerup
+figures within 1.5 % but the current at ff, 125 C (0.157 against
+0.166 uA, where the earlier deck reads 0.155 uA at reltol = 1e-4) and VREF
+at ss, -40 C (0.525 against 0.507 mV).
 
 .. list-table::
    :header-rows: 1
@@ -3060,7 +3074,8 @@ the gates it drives in use, rising at 100 ns and falling at 1.1 us, each in
 both outputs on both edges, from EN at 50 % of VCCD to the
 output at 50 % of VDDA, and delay_ns is the worst of the four. The slower
 output of each edge is the one whose latch node a PMOS load pulls up.
-Figures of the start-up run, in ns, against the stretch limit of 5 ns:
+Figures of the start-up run, in ns, against the stretch limit of 5 ns. The
+shortened bench reads them to within 0.001 ns in the continuation run.
 
 .. list-table::
    :header-rows: 1
@@ -3242,8 +3257,8 @@ either sweep is solved from nothing, so every full solve in a sweep counts
 as a fallback.
 
 The figures of both rows at the five corners are listed below, from the tc
-and tc_resistor_tc runs of ``make tc_study`` (TCSTUDY_RUN). The
-continuation run read the same figures to the digits given.
+and tc_resistor_tc runs of ``make tc_study`` (tree of commit 56bde53, 8
+cores). The continuation run read the same figures to the digits given.
 
 .. list-table::
    :header-rows: 1
@@ -3314,8 +3329,8 @@ its tolerances divided by ten (``--tighten 10``). The point-by-point solve
 retries a point outside the conducting state at gmin = 1e-15 and then at
 0.01 C above and below it, because on libs.tech/ngspice a full solve can
 fail or end on a transient from zero far outside it. The table below gives
-each figure's move from the bench's own, and the greatest difference of
-VREF at a grid point against the point-by-point solve. The earlier bench,
+each solve's figure and the greatest difference of VREF at a grid point
+between the bench and the point-by-point solve. The earlier bench,
 on seven points with its extremes solved again, is set beside it from
 ``signoff run signoff/bandgap.toml`` on a clean clone of commit fe32867.
 
@@ -3329,7 +3344,81 @@ on seven points with its extremes solved again, is set beside it from
      - Point by point
      - VREF against point by point (uV)
      - Earlier bench
-POINTS_TABLE
+   * - combined
+     - tt
+     - 33.29250
+     - 33.29231
+     - 33.29231
+     - 0.028
+     - 33.29148
+   * - combined
+     - ss
+     - 34.72297
+     - 34.72278
+     - 34.72278
+     - 0.027
+     - 34.72220
+   * - combined
+     - ff
+     - 31.60963
+     - 31.60945
+     - 31.60945
+     - 0.028
+     - 31.60879
+   * - combined
+     - sf
+     - 31.62949
+     - 31.62930
+     - 31.62930
+     - 0.027
+     - 31.62911
+   * - combined
+     - fs
+     - 34.04939
+     - 34.04921
+     - 34.04921
+     - 0.028
+     - 34.04856
+   * - libs.tech/ngspice
+     - tt
+     - 18.96466
+     - 18.96466
+     - 18.96466
+     - 0.316
+     - 18.96430
+   * - libs.tech/ngspice
+     - ss
+     - 29.51690
+     - 29.51690
+     - 29.51690
+     - 0.025
+     - 29.51677
+   * - libs.tech/ngspice
+     - ff
+     - 17.93196
+     - 17.93179
+     - not solved at 105 and 125 C
+     - 0.342 at the other 32 points
+     - 17.93171
+   * - libs.tech/ngspice
+     - sf
+     - 18.94944
+     - 18.94944
+     - 18.94944
+     - 0.026
+     - 18.94908
+   * - libs.tech/ngspice
+     - fs
+     - 18.97216
+     - 18.97216
+     - not ended within 120 minutes
+     - not ended
+     - 18.97182
+
+On libs.tech/ngspice at ff every attempt at 105 and 125 C failed or ended
+outside the conducting state, and at fs the point-by-point run had not
+ended after the study's limit of 120 minutes, so neither gives a TC. At ff
+the other 32 points lie within 0.342 uV of the bench.
 
 The point-by-point comparison also runs in CI at tt on the combined set
 (tests/test_bandgap_benches.py), with the limits of the study: VREF within
@@ -3337,10 +3426,14 @@ The point-by-point comparison also runs in CI at tt on the combined set
 moves no figure by more than 0.0002 ppm/C, and the earlier bench lies
 within 0.0011 ppm/C of the new one at every corner on both sets.
 
-Under signoff on one core with nothing else running (TIMING_RUN), a run of
-tc took TC_TIMES s at tt, ss, ff, sf and fs, and a run of tc_resistor_tc,
-seed run included, TCR_TIMES s ("Yucca Bandgap Design Review", cases H5 and
-P3). The earlier bench took 8.7 to 13.6 s and 58 to 154 s.
+Under ``signoff sim ... -j 1``, each corner's run pinned to a core of its
+own with the other four beside it (tree of commit 56bde53), a run of tc
+took 8.9, 7.2, 13.8, 12.4 and 11.2 s at tt, ss, ff, sf and fs, and a run
+of tc_resistor_tc, seed run included, 11.0, 11.9, 12.5, 11.4 and 12.2 s
+("Yucca Bandgap Design Review", cases H5 and P3). The earlier bench took
+8.7 to 13.6 s and 58 to 154 s the same way. A full solve costs about a
+second on the combined set, so the fallbacks at ff and sf set the longest
+runs.
 
 11 What each corner carries
 ===========================

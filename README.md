@@ -126,7 +126,7 @@ ngspice-45, so tc_ppm is that of nearly flat resistor bodies. The own row
 tc_ppm_resistor_tc holds the block to the same limit on libs.tech/ngspice,
 which applies the coefficient, and passes on the schematic at all five
 corners; the combined set's flat reading stays in signoff/pending as a
-miss of the kit. Its bench takes TCR_RANGE s a corner on one core, within
+miss of the kit. Its bench takes 11.0 to 12.5 s a corner on one core, within
 the 15 s that the study's budget allows.
 
 The primitives end at SIGNOFF OPEN. Every cell that holds a device (PNP and
@@ -156,6 +156,7 @@ of them with taskset.
 | 2026-12-25 | mc bench at five corners, amplifier and core mirror sized for offset, issue 14 | 993 s | 2206 s | primitives 35 s / 78 s, block 492 s / 1626 s |
 | 2026-12-26 | start-up, enable, VCCD and shifter benches, issue 15 | 1187 s | 2923 s | primitives 38 s / 80 s, block 940 s / 2537 s |
 | 2026-12-26 | review repairs: dummy check along either axis, tc_ppm_resistor_tc, faster tc bench, resistor arrays of any counts, issue 16 | 1326 s | 3159 s | primitives 49 s / 149 s, block 1072 s / 2768 s |
+| 2026-12-26 | benches by continuation, transient benches ended once decided, issue 25 | 1224 s | 2474 s | primitives 50 s / 152 s, block 889 s / 1997 s |
 
 In the landing of issue 14, pytest took 446 s on 8 cores and 480 s on 2,
 most of it in the block's bench tests, which run one ngspice at a time. The
@@ -179,67 +180,82 @@ differs from it in documents, pending rows, the tests of the second model
 set's header and the two new stretch area rows, now held to the same
 8000 um2 as the first core array.
 
+In the landing of issue 25, pytest took 261 s on 8 cores and 295 s on
+2, with the point-by-point solve of the tc grid and the fallback test on
+the tc bench's log, and the block's faults 589 s of its 889 s on 8
+cores and 1006 s of its 1997 s on 2. Both runs were made at commit 56bde53.
+The 2-core run misses the 35 minutes that this landing was to end within,
+and its block's sign-off the 25 minutes, by the margins of Section 6.1;
+signoff/pending lists both as yucca:time:ci.
+
 ### 6.1 Budget of the block's sign-off
 
 The block's sign-off runs each bench at every corner, every temperature and
 supply of its rows and every mismatch sample, and each fault runs its row
-once more on the patched copy. The table below gives the time of one run of
-each bench under ``signoff sim ... --schematic -j 1`` on one core with
-nothing else running (tt, at the temperature given, at commit c9d69c0; the
-tc rows give each corner, each run on a core of its own), and the count of
-runs in the landing of issue 16, read from the run folders of its 2-core
-sign-off.
+once more on the patched copy. The table below is read from the run folders
+of the 2-core run of issue 25 (commit 56bde53, pinned to two cores with
+nothing else running): each run's time from its first file to its last log,
+its slowest and median run, the count of runs and the one-core seconds that
+they add up to. signoff runs the rows two runs at a time, and each fault as
+a sign-off of its own with one job, the three faults side by side. The
+last column gives the one-core seconds of the table of issue 16 (commit
+c9d69c0), from one run of each bench at tt times its count.
 
-| Bench | One run (s) | Runs in a landing | Of which faults | One core (s) |
-|-------|-------------|-------------------|-----------------|--------------|
-| mc, one sample at three temperatures | 6.2 | 400 | 200 (amp_pair_minimum) | 2480 |
-| startup_offset, 125 C, +10 mV | 54.2 | 20 | | 1084 |
-| vccd_absent_powerup, 125 C | 86.4 | 10 | | 864 |
-| tc_resistor_tc, five corners | 58 to 154 | 5 | | 478 |
-| startup, 27 C | 13.3 | 30 | 15 (startup_gate_vss) | 399 |
-| amp, 3.0 V, -40 C | 6.5 | 35 | | 228 |
-| shifter, 27 C | 8.6 | 15 | | 129 |
-| line | 24.5 | 5 | | 123 |
-| tc, five corners | 8.7 to 13.6 | 10 | 5 (pnp_array_1to1) | 115 |
-| loop, 27 C | 5.4 | 15 | | 81 |
-| psrr, 27 C | 5.0 | 15 | | 75 |
-| vccd_loss, 125 C | 7.3 | 10 | | 73 |
-| iq, 27 C | 3.3 | 20 | | 66 |
-| vccd_loss_disabled, 125 C | 3.7 | 5 | | 19 |
+| Bench | Slowest run (s) | Median run (s) | Runs | Of which faults | One core (s) | Issue 16, one core (s) |
+|-------|-----------------|----------------|------|-----------------|--------------|------------------------|
+| mc, one sample at three temperatures | 10.2 (ff) | 5.7 | 400 | 200 (amp_pair_minimum) | 2783 | 2480 |
+| startup | 18.7 (ff, 125 C) | 15.5 | 30 | 15 (startup_gate_vss) | 533 | 399 |
+| startup_offset | 18.1 (tt, 125 C, +10 mV) | 14.4 | 20 | | 276 | 1084 |
+| vccd_absent_powerup | 35.8 (ss, 125 C) | 13.1 | 10 | | 172 | 864 |
+| amp | 5.8 (ff, -40 C) | 4.1 | 35 | | 144 | 228 |
+| tc | 16.3 (sf) | 10.5 | 10 | 5 (pnp_array_1to1) | 110 | 115 |
+| loop | 5.4 (fs, 125 C) | 3.9 | 15 | | 58 | 81 |
+| tc_resistor_tc | 12.6 (ff) | 10.9 | 5 | | 57 | 478 |
+| psrr | 5.8 (ss, -40 C) | 3.5 | 15 | | 53 | 75 |
+| shifter | 3.9 (ff, 27 C) | 3.1 | 15 | | 48 | 129 |
+| vccd_loss | 5.1 (ff, 125 C) | 4.8 | 10 | | 46 | 73 |
+| iq | 3.1 (fs, -40 C) | 1.8 | 20 | | 38 | 66 |
+| line | 4.5 (tt) | 3.8 | 5 | | 17 | 123 |
+| vccd_loss_disabled | 3.5 (sf, 125 C) | 2.0 | 5 | | 12 | 19 |
 
-The sum is about 6200 s of one core, or 3100 s on two, against the 2768 s
-that the block's sign-off took on two cores, because the times of the table
-are those of tt and the temperature given, and several benches run faster
-at other points. The plan allows about 35 minutes (2100 s) for the block's
-sign-off on 2 cores, and it takes 46 minutes now. The 200 samples of the
-fault amp_pair_minimum alone take about 10 minutes of the 2-core run.
+The sum is 4347 s of one core against 6214 s, and the block's sign-off took
+1997 s on two cores (990 s of rows and 1006 s of faults) against 2768 s.
+The transient benches fell from 2568 to 1087 s of one core, tc_resistor_tc
+from 478 to 57 s and line from 123 to 17 s. The earlier times of
+startup and startup_offset came from runs at 27 C and at 125 C with
++10 mV, while a startup run at tt and 125 C took 103 to 137 s at the
+review, so the table understates the fall of startup.
+
+The aim of 25 minutes (1500 s) for the block and 35 minutes (2100 s) for
+.ci/run is not met. Half of the block's time is the fault amp_pair_minimum:
+signoff runs its 200 mc samples one after another, in 1005 s, while the
+other two faults ended after 213 s. The mc bench (Section 5 of the
+schematic document) solves its first point from nothing and the others by
+continuation, but at ff, sf and fs ngspice falls back to a full solve at
+the two points after every full solve, whatever the step or the variable
+swept, so a sample there needs 3.0, 2.1 and 1.4 full solves on average
+against one at tt and ss. A sample took 2.5 to 6.0 s (median by corner)
+in the rows, where three operating points took 4.0 to 6.7 s of user time
+in probes of sample 10 at each corner. Probes at ff found no option that removes the two fallbacks:
+itl2 from 10 to 1000, gmin 1e-15, nodedamping, oldlimit, spice3 gmin
+stepping, an operating point by transient, a second sweep after the first
+and a 5 ns transient before it.
 
 The projection below adds the steps of the next issues to the measured
-2-core time of this landing. The study's CI step is estimated from eight
-trials of the iq bench (3.3 s each, with Optuna's start and the worker
-processes) and the PostgreSQL install and server (about 90 s), the ports
-step from the orientation test of this landing (about 20 s) and one iq run
-a corner for the net-based route against the old one, and each layout step
-from the primitives' sign-off (149 s for 20 cells on 2 cores), scaled by the
-cell's area. The largest term, and the least certain, is the block's
-benches on extracted netlists with parasitics: a slowdown of 1.3 on the
-block's 1894 s of rows and 873 s of faults is assumed, which no run has
-measured yet.
+2-core time of this landing, with the same estimates as at issue 16 and a
+slowdown of 1.3 on the block's sign-off once its benches run on extracted
+netlists, which no run has measured yet.
 
 | Step | Adds on 2 cores (s) |
 |------|---------------------|
-| measured, landing of issue 16 | 3159 |
+| measured, landing of issue 25 | 2474 |
 | study machinery in CI, issue 17 | about 150 |
 | ports and net-based benches, issue 18 | about 60 |
 | core layout: DRC, LVS, extraction, issue 19 | about 200 |
 | amplifier and shifter layouts, issue 20 | about 150 |
-| block benches on extracted netlists (1.3 x) | about 830 |
-| projected | about 4550 (76 min) |
+| block benches on extracted netlists (1.3 x) | about 600 |
+| projected | about 3630 (61 min) |
 
-The projection lies over the 60 minutes of CI by about a quarter, so the
-layout issues cannot land as planned without a cut in the block's runs. The
-largest are the fault amp_pair_minimum, which runs the whole 40-sample row
-at five corners, startup_offset (20 runs near a minute each) and
-vccd_absent_powerup (a 1 ms transient at ten points). None is cut in this
-issue.
-
+The projection lies just over the 60 minutes of CI, and the fault
+amp_pair_minimum sets most of the margin: its 200 samples run on one core
+whatever the machine.
