@@ -994,8 +994,8 @@ the continuation run unless the row names another.
        every TC within 0.0002 ppm/C of it; the point-by-point solve on
        libs.tech/ngspice failed at 105 and 125 C at ff, with its other 32
        points within 0.34 uV, and had not ended at fs after the study's
-       120 minutes. The earlier bench lies
-       within 0.0011 ppm/C of the new one at every corner on both sets.
+       120 minutes. The earlier bench lies within 0.0011 ppm/C of the new
+       one at every corner on both sets.
        tests/test_bandgap_benches.py reads the log of tc at tt on the
        combined set and fails if the sweep up solves a point after its
        first from nothing, and holds that run against the point-by-point
@@ -1048,12 +1048,11 @@ the continuation run unless the row names another.
        pnp_array_1to1 the first point lies outside at every corner, the
        sweeps are skipped and tc_ppm reads 1000 (the continuation run).
 
-
 14 Documents
 ============
 
-The case below was found by reading the documents against the project's
-own runs.
+The case below concerns the documents alone. Its figure comes from
+``make mc500`` at commit ac69fd8 ("Yucca Bandgap Schematic", Section 5.5).
 
 .. list-table::
    :header-rows: 1
