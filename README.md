@@ -227,7 +227,8 @@ startup and startup_offset came from runs at 27 C and at 125 C with
 review, so the table understates the fall of startup.
 
 The aim of 25 minutes (1500 s) for the block and 35 minutes (2100 s) for
-.ci/run is not met. Half of the block's time is the fault amp_pair_minimum:
+.ci/run is not met, nor the 5 minutes for set-up, pytest and the layout
+checks, which took about 325 s (the run's 2474 s less the two sign-offs). Half of the block's time is the fault amp_pair_minimum:
 signoff runs its 200 mc samples one after another, in 1005 s, while the
 other two faults ended after 213 s. The mc bench (Section 5 of the
 schematic document) solves its first point from nothing and the others by
